@@ -1,0 +1,45 @@
+PYTHON ?= python3
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY := $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+NO_USE := sky130_fd_sc_hd__lpflow_*
+
+.PHONY: all seq caps function test signoff check clean
+
+all: seq caps
+
+# SEQUENCER AS STANDARD CELLS
+seq: build/seq/gurbq_seq.spice
+
+build/seq/gurbq_seq.json: rtl/gurbq_seq.sv
+	mkdir -p build/seq
+	yosys -q -l build/seq/synth.log -p "read_liberty -lib $(LIBERTY); read_slang -D GURBQ_KIT_CELLS $<; synth -top gurbq_seq -flatten; \
+	  dfflibmap -liberty $(LIBERTY) -dont_use $(NO_USE); abc -liberty $(LIBERTY) -dont_use $(NO_USE); \
+	  opt_clean; hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  rename -enumerate; stat -liberty $(LIBERTY); write_json $@; write_verilog -noattr build/seq/gurbq_seq.v"
+
+build/seq/gurbq_seq.spice: build/seq/gurbq_seq.json scripts/netlist_spice.py
+	$(PYTHON) scripts/netlist_spice.py $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice --top gurbq_seq \
+	  --ports "CLK RST_N EN BIAS_OK RUN READY" --output $@
+
+# CAPACITOR ARRAY NETLIST
+caps: spice/gurbq_caps.spice
+
+spice/gurbq_caps.spice: scripts/gen_caps.py
+	$(PYTHON) $< $@
+
+# MAIN JOB AND TESTS
+function: all
+	signoff sim signoff/gurbq.toml function --corner tt
+
+test: all
+	$(PYTHON) tests/run.py
+
+signoff: all
+	signoff run signoff/gurbq.toml
+
+check: test
+	@status=0; signoff run signoff/gurbq.toml || status=$$?; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

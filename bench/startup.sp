@@ -1,0 +1,82 @@
+gurbq bias start-up from power-down, and READY on a rising supply
+.include build/seq/gurbq_seq.spice
+.include spice/gurbq_core.spice
+
+* SUPPLIES
+* ramp = 1 raises VDDA from 0 V with EN already high.
+.param ramp = 0
+.param code = 4
+VDDA vdda 0 PWL(0 {ramp > 0.5 ? 0 : vdd} 1u {ramp > 0.5 ? 0 : vdd} 21u {vdd})
+VCCD vccd 0 {vccd}
+VBIAS_SENSE vdda vdda_bias 0
+
+* REFERENCE BUFFER
+VCMSRC vcm_src 0 {vdd/2}
+RCM vcm_src vcm 2k
+
+* CLOCK, RESET AND ENABLE
+VCLK clk_src 0 PULSE(0 {vccd} 25n 2n 2n 48n 100n)
+RCLK clk_src clk 200
+VRST rst_src 0 PWL(0 0 100n 0 105n {vccd})
+RRST rst_src rst_n 1k
+VEN en_src 0 PWL(0 {ramp > 0.5 ? vccd : 0} 1u {ramp > 0.5 ? vccd : 0} 1.005u {vccd})
+REN en_src en 1k
+VTRIM0 trim0 0 {vccd*(code - 2*floor(code/2))}
+VTRIM1 trim1 0 {vccd*(floor(code/2) - 2*floor(code/4))}
+VTRIM2 trim2 0 {vccd*floor(code/4)}
+
+* MACRO FROM ITS BLOCKS
+* The bias has a supply of its own here, so that its current, outputs included, can be read.
+XDRV vdda vccd 0 en run trim0 trim1 trim2 bias_ok_a bias_ok pd pd_b clamp clamp_b
++ th0 th1 th2 th3 th4 th5 th6 gurbq_drv
+XBIAS vdda_bias 0 ib1 ib2 pd pd_b th0 th1 th2 th3 th4 th5 th6 bias_ok_a gurbq_bias
+XCORE vdda 0 vin vout vx ib1 ib2 pd pd_b gurbq_core
+XCLAMP vx vout vcm clamp clamp_b vdda 0 gurbq_clamp
+XADC vout 0 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+XSEQ clk rst_n en bias_ok run ready vccd 0 gurbq_seq
+
+* INPUT AT VCM
+VSIG vin_src 0 {vdd/2}
+RIN vin_src vin 1k
+
+.control
+save vbias_sense#branch vdda vccd en ready
+
+* ENABLE STEP
+tran 2n 6u 0 2n
+linearize vbias_sense#branch vdda vccd en ready
+let half_vccd = v(vccd)[0] / 2
+meas tran enable_time when v(en)=$&half_vccd rise=1
+let settle_signal = vbias_sense#branch
+let settle_start = enable_time
+let settle_band = 0.05 * abs(settle_signal[length(time) - 1])
+let settle_expect = settle_signal[length(time) - 1]
+let settle_tolerance = 1
+.include bench/measure/settle.inc
+let t_bias_us = settle_time * 1e6
+let i_bias_ua = abs(settle_expect) * 1e6
+print t_bias_us i_bias_ua
+
+* SUPPLY RAMP WITH EN HIGH
+alterparam ramp = 1
+reset
+tran 5n 40u 0 5n
+linearize vbias_sense#branch vdda vccd ready
+let half_vccd = v(vccd)[0] / 2
+meas tran ready_time when v(ready)=$&half_vccd rise=1
+let vdd_good = 0.98 * v(vdda)[length(time) - 1]
+meas tran supply_good_time when v(vdda)=$&vdd_good rise=1
+let settle_signal = vbias_sense#branch
+let settle_start = 0
+let settle_band = 0.05 * abs(settle_signal[length(time) - 1])
+let settle_expect = settle_signal[length(time) - 1]
+let settle_tolerance = 1
+.include bench/measure/settle.inc
+let good_time = supply_good_time
+if settle_time gt good_time
+  let good_time = settle_time
+end
+let t_ready_margin_us = (ready_time - good_time) * 1e6
+print t_ready_margin_us
+.endc
+.end

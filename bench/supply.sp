@@ -1,0 +1,37 @@
+gurbq supply current asleep and awake, VDDA and VCCD together
+.include spice/gurbq_core.spice
+.include spice/gurbq_top.spice
+.include build/seq/gurbq_seq.spice
+.include bench/sequenced.inc
+.include bench/search_copy.inc
+
+* ENABLE AFTER A SLEEP
+VEN en_src 0 PWL(0 0 4u 0 4.005u {vccd_run})
+REN en_src en 1k
+
+* INPUT AT VCM
+VSIG vin_src 0 {vdda_run/2}
+RIN vin_src vin 1k
+
+.control
+set search_node = search_vout
+.include bench/trim_search.inc
+
+save vdda#branch vccd#branch vccd ready
+tran 5n 12u 0 5n
+let half_vccd = v(vccd)[0] / 2
+meas tran ready_time when v(ready)=$&half_vccd rise=1
+
+* Windows of whole clock periods, asleep before EN and awake after READY.
+meas tran sleep_vdda avg vdda#branch from=2u to=4u
+meas tran sleep_vccd avg vccd#branch from=2u to=4u
+let active_start = ready_time + 1e-6
+let active_stop = active_start + 2e-6
+meas tran active_vdda avg vdda#branch from=$&active_start to=$&active_stop
+meas tran active_vccd avg vccd#branch from=$&active_start to=$&active_stop
+let i_sleep_ua = -1e6 * (sleep_vdda + sleep_vccd)
+let i_active_ua = -1e6 * (active_vdda + active_vccd)
+let i_active_vccd_ua = -1e6 * active_vccd
+print i_sleep_ua i_active_ua i_active_vccd_ua
+.endc
+.end

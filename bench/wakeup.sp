@@ -1,0 +1,42 @@
+gurbq wake-up from sleep to within 2 mV of the final output
+.include spice/gurbq_core.spice
+.include spice/gurbq_top.spice
+.include build/seq/gurbq_seq.spice
+.include bench/sequenced.inc
+.include bench/search_copy.inc
+
+* ENABLE
+VEN en_src 0 PWL(0 0 1u 0 1.005u {vccd_run})
+REN en_src en 1k
+
+* INPUT 200 MV ABOVE VCM
+VSIG vin_src 0 {vdda_run/2 + 0.2}
+RIN vin_src vin 1k
+
+.control
+set search_node = search_vout
+.include bench/trim_search.inc
+
+* WAKE-UP
+save vout vcm vccd xtop.vx run ready en
+tran 5n 12u 0 5n
+linearize vout vcm vccd xtop.vx run ready en
+let half_vccd = v(vccd)[0] / 2
+meas tran enable_time when v(en)=$&half_vccd rise=1
+meas tran run_time when v(run)=$&half_vccd rise=1
+meas tran ready_time when v(ready)=$&half_vccd rise=1
+meas tran vx_hold find v(xtop.vx) at=$&run_time
+meas tran vcm_hold find v(vcm) at=$&run_time
+let settle_signal = v(vout)
+let settle_start = enable_time
+let settle_band = 2e-3
+let settle_expect = v(vcm)[length(time) - 1] + 0.2
+let settle_tolerance = 0.02
+.include bench/measure/settle.inc
+let t_wake_us = settle_time * 1e6
+let t_run_us = (run_time - enable_time) * 1e6
+let t_ready_us = (ready_time - enable_time) * 1e6
+let vx_hold_mv = 1000 * (vx_hold - vcm_hold)
+print t_wake_us t_run_us t_ready_us vx_hold_mv
+.endc
+.end

@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was reviewed before design by reading and hand calculation against the requirements and the
+kit's models. A second reading of the plan added cases S1 to S4. Each line gives the failing case, its
+severity, the fix taken into the design, and the run that covers it. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Sleep current counted on VDDA only. With the 10 MHz clock running, the sequencer alone draws
+       about 2.5 µA at ff and 125 C.
+     - high
+     - The sequencer's clock is gated and its registers held in reset while EN is low. The supply
+       bench adds VDDA and VCCD, with the sequencer as the kit's standard cells.
+     - supply bench, sleep_current at ff_hot and active_current at tt
+   * - R2
+     - Mirror poles of 7 to 10 ns per OTA put the cutoff 7 to 10% above gm/(2π√(C1 C2)).
+     - high
+     - The middle trim code is set from the simulated cutoff. The OTA's mirrors could not reach
+       3 ns within the offset budget (see ``doc/notes/ota_excess_delay.md``), so the delay is
+       trimmed out at 27 C and only its change over corners is left in the budget.
+     - ac bench, cutoff at every corner, and the code table that ac prints
+   * - R3
+     - A model built from low-frequency gm and C gives a cutoff 4 to 9% below the transistors.
+     - high
+     - The model takes each OTA's excess delay from the block simulation at the same corner.
+     - model bench (not built yet, listed in signoff/pending)
+   * - R4
+     - In sleep the start-up injects into the gate line that the power-down switch holds.
+     - high
+     - PD disables the start-up.
+     - supply bench at ff_hot, startup bench at every corner
+   * - R5
+     - A transmission-gate clamp is off at ss, −40 C, 1.62 V, so VX and VOUT drift during T_BIAS
+       and in sleep.
+     - high
+     - Clamps of nfet_01v8_lvt, below 1 kΩ at that corner.
+     - clamp bench (ron_vx_ohm), wakeup bench (vx_hold_mv at the end of T_BIAS)
+   * - R6
+     - Standard-threshold PMOS loads push the input pair out of saturation at VCM + 200 mV at
+       ss, −40 C, 1.62 V.
+     - medium
+     - pfet_01v8_lvt loads and mirrors, input range checked from VCM − 50 mV to VCM + 210 mV.
+     - ota bench (gm_low_ratio, gm_high_ratio) at ss_cold, wakeup at every corner
+   * - R7
+     - Three binary-weighted legs cannot make geometric steps in the cutoff.
+     - medium
+     - TRIM decoded into seven thermometer legs with geometric weights.
+     - bias bench code table, ac bench code table
+   * - R8
+     - READY from clock counts alone rises while VDDA is still ramping.
+     - medium
+     - BIAS_OK into the sequencer. T_BIAS starts on it, and RUN and READY fall with it.
+     - startup bench, supply-ramp case (t_ready_margin_us)
+   * - R9
+     - The capacitor array does not fit the planned 70 µm square.
+     - medium
+     - Core planned at about 130 by 110 µm.
+     - core layout (not drawn yet, listed in signoff/pending)
+   * - S1
+     - BIAS_OK can stay low at −40 C and 1.98 V with high resistance, where a long PMOS pull-up is
+       strongest and the multiplier current weakest, so the macro never wakes.
+     - high
+     - The pull-up is sized against the smallest settled multiplier copy at that crossing.
+     - bias bench at the crossings listed in ``doc/notes/bias_ok_crossings.md``
+   * - S2
+     - The cutoff budget allows 0.3% for mismatch, while the mirror offset budget implies several
+       percent of gm spread.
+     - high
+     - Still open. A fixed-seed mismatch run of the cutoff with the corner's trim code is listed
+       in signoff/pending.
+     - not run yet
+   * - S3
+     - With the reference near strong inversion the cutoff does not follow 1/(RC), so the trim range
+       may not cover crossed corners.
+     - medium
+     - Still open. The cutoff spread over crossed corners at 27 C is listed in signoff/pending.
+     - not run yet
+   * - S4
+     - The cutoff row could pass on the schematic while the extracted core misses.
+     - medium
+     - The core gets a configuration of kind analog with DRC, LVS and the extracted cutoff when it
+       is drawn.
+     - core layout (not drawn yet, listed in signoff/pending)

@@ -1,0 +1,22 @@
+.subckt gurbq_top VDDA VSSA VCCD VIN VOUT VCM EN RUN TRIM0 TRIM1 TRIM2 BIAS_OK
+
+* CONTROL
+XDRV VDDA VCCD VSSA EN RUN TRIM0 TRIM1 TRIM2 BIAS_OK_A BIAS_OK PD PD_B CLAMP CLAMP_B
++ TH0 TH1 TH2 TH3 TH4 TH5 TH6 gurbq_drv
+
+* BIAS
+XBIAS VDDA VSSA IB1 IB2 PD PD_B TH0 TH1 TH2 TH3 TH4 TH5 TH6 BIAS_OK_A gurbq_bias
+
+* FILTER
+XCORE VDDA VSSA VIN VOUT VX IB1 IB2 PD PD_B gurbq_core
+
+* SLEEP CLAMPS
+XCLAMP VX VOUT VCM CLAMP CLAMP_B VDDA VSSA gurbq_clamp
+
+* WIRE LOAD ESTIMATE
+Cw_ib1 IB1 VSSA 15f
+Cw_ib2 IB2 VSSA 15f
+Cw_pd PD VSSA 20f
+Cw_pd_b PD_B VSSA 20f
+Cw_clamp CLAMP VSSA 10f
+.ends gurbq_top

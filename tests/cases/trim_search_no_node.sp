@@ -1,0 +1,11 @@
+trim search with no output named
+* expect error 0
+.param searching = 0
+.param code = 0
+VIN vin 0 DC 0 AC 1
+R1 vin vout 1k
+C1 vout 0 159p
+.control
+.include bench/trim_search.inc
+.endc
+.end
