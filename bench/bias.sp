@@ -81,16 +81,22 @@ let step_min_ratio = i_code1_ua / i_code0_ua
 let step_max_ratio = step_min_ratio
 let step = i_code2_ua / i_code1_ua
 let step_min_ratio = step lt step_min_ratio ? step : step_min_ratio
+let step_max_ratio = step gt step_max_ratio ? step : step_max_ratio
 let step = i_code3_ua / i_code2_ua
 let step_min_ratio = step lt step_min_ratio ? step : step_min_ratio
+let step_max_ratio = step gt step_max_ratio ? step : step_max_ratio
 let step = i_code4_ua / i_code3_ua
 let step_min_ratio = step lt step_min_ratio ? step : step_min_ratio
+let step_max_ratio = step gt step_max_ratio ? step : step_max_ratio
 let step = i_code5_ua / i_code4_ua
 let step_min_ratio = step lt step_min_ratio ? step : step_min_ratio
+let step_max_ratio = step gt step_max_ratio ? step : step_max_ratio
 let step = i_code6_ua / i_code5_ua
 let step_min_ratio = step lt step_min_ratio ? step : step_min_ratio
+let step_max_ratio = step gt step_max_ratio ? step : step_max_ratio
 let step = i_code7_ua / i_code6_ua
 let step_min_ratio = step lt step_min_ratio ? step : step_min_ratio
+let step_max_ratio = step gt step_max_ratio ? step : step_max_ratio
 
 * SUPPLY RAMP
 let below = ramp_ok le vhalf

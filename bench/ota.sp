@@ -71,6 +71,22 @@ ac lin 1 1k 1k
 let gm_high_ratio = mag(i(vhold))/$gm_ref
 print gm_high_ratio
 
+* SUPPLY SENSITIVITY
+* Common mode at half the supply, as in the filter; IBIAS is ideal here.
+alter vshift dc = 0
+alter vsupply dc = 1.62
+alter vmid dc = 0.81
+alter vpd_b dc = 1.62
+ac lin 1 1k 1k
+let gm_supply_low = mag(i(vhold))
+set gm_low_ref = "$&gm_supply_low"
+alter vsupply dc = 1.98
+alter vmid dc = 0.99
+alter vpd_b dc = 1.98
+ac lin 1 1k 1k
+let gm_supply_span_pct = (mag(i(vhold)) - $gm_low_ref)/$gm_ref*100
+print gm_supply_span_pct
+
 * SLEEP
 * The bias sleeps with the OTA, so its current is removed for this point.
 alterparam sleep=1

@@ -8,8 +8,9 @@ VSIG vin_src 0 DC {vdda_run/2} AC 1
 RIN vin_src vin 1k
 
 * LOOP BREAKS
-* Each copy of the filter has one loop opened at an inverting input, a gate, so the break loads
-* nothing. The inductor closes the loop at DC and the capacitor injects the test signal.
+* Each copy of the filter has its loop opened at an inverting input, a gate, so the break loads
+* nothing. The inductor closes the loop at DC and the capacitor injects the test signal. The
+* follower copy also grounds OTA1's inverting input for AC, which opens the outer loop.
 VBRK_IN brk_in 0 {vdda_run/2}
 RBRK_IN brk_in brk_vin 1k
 VBRK_CM brk_cm_src 0 {vdda_run/2}
@@ -19,7 +20,7 @@ RBRK_CM brk_cm_src brk_vcm 2k
 XDRV_F vdda vccd 0 en run trim0 trim1 trim2 f_ok_a f_ok f_pd f_pd_b f_clamp f_clamp_b
 + f_th0 f_th1 f_th2 f_th3 f_th4 f_th5 f_th6 gurbq_drv
 XBIAS_F vdda 0 f_ib1 f_ib2 f_pd f_pd_b f_th0 f_th1 f_th2 f_th3 f_th4 f_th5 f_th6 f_ok_a gurbq_bias
-XOTA1_F vdda 0 brk_vin f_vout f_vx f_ib1 f_pd f_pd_b gurbq_ota
+XOTA1_F vdda 0 brk_vin f_outer f_vx f_ib1 f_pd f_pd_b gurbq_ota
 XOTA2_F vdda 0 f_vx f_inn f_vout f_ib2 f_pd f_pd_b gurbq_ota
 XCAPS_F f_vx f_vout 0 gurbq_caps
 XCLAMP_F f_vx f_vout brk_vcm f_clamp f_clamp_b vdda 0 gurbq_clamp
@@ -27,6 +28,8 @@ XADC_F f_vout 0 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 LBRK_F f_vout f_inn 1e9
 CBRK_F f_inn f_inject 1
 VINJ_F f_inject 0 DC 0 AC 1
+LOPEN_F f_vout f_outer 1e9
+COPEN_F f_outer 0 1
 
 * TWO-INTEGRATOR LOOP OPEN AT OTA1
 XDRV_O vdda vccd 0 en run trim0 trim1 trim2 o_ok_a o_ok o_pd o_pd_b o_clamp o_clamp_b

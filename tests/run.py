@@ -5,12 +5,16 @@ import shutil
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)")
 EXPECT = re.compile(r"^\*\s*expect\s+(\S+)\s+(\S+)(?:\s+(\S+))?")
 KNOWN_MISSES = set()
+DEVICE = re.compile(r"^X\S+\s+(?:\S+\s+){4}sky130_fd_pr__(\w*fet\w*)\s+(.*)$")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+TEMPERATURES = (-40, 125)
 
 
 def inline(path, seen=()):
@@ -72,6 +76,62 @@ def run_case(path):
     return not problems, "; ".join(problems)
 
 
+def device_geometries():
+    found = set()
+    for name in sorted(os.listdir(os.path.join(ROOT, "spice"))):
+        if not name.endswith(".spice"):
+            continue
+        with open(os.path.join(ROOT, "spice", name)) as handle:
+            for line in handle:
+                match = DEVICE.match(line)
+                if match:
+                    sizes = dict(re.findall(r"(\w+)=([^\s$]+)", match.group(2)))
+                    found.add((match.group(1), sizes["w"], sizes["l"], sizes.get("nf", "1")))
+    return sorted(found)
+
+
+def model_header(combined, process):
+    # The continuous models load in a fraction of the time that the .lib call takes.
+    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    for name in (f"parameters_fet_{process}", "parameters_res_nom", "parameters_cap_nom", "models_global",
+                 "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"):
+        lines.append(f".include {combined}/continuous/{name}.spice")
+    lines.append(f".include {combined}/corners/{process}.spice")
+    lines.append(f".include {combined}/corners/{process}/specialized_cells.spice")
+    lines.append(f".include {combined}/rescap/res_typical__cap_typical.spice")
+    lines.append(f".include {combined}/rescap/res_typical__cap_typical__lin.spice")
+    return lines
+
+
+def device_loads(geometry):
+    model, width, length, fingers = geometry
+    combined = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
+    sign = -1 if model.startswith("p") else 1
+    problems = []
+    for process in PROCESSES:
+        for temperature in TEMPERATURES:
+            deck = "\n".join([
+                f"{model} w={width} l={length} nf={fingers} at {process}, {temperature} C",
+                *model_header(combined, process),
+                f".temp {temperature}",
+                f"X1 d g 0 0 sky130_fd_pr__{model} w={width} l={length} nf={fingers}",
+                f"VD d 0 {0.9 * sign}",
+                f"VG g 0 {0.7 * sign}",
+                ".control", "op", "print i(VD)", ".endc", ".end", ""])
+            with tempfile.TemporaryDirectory() as folder:
+                path = os.path.join(folder, "device.sp")
+                with open(path, "w") as handle:
+                    handle.write(deck)
+                try:
+                    done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=120)
+                    printed = re.search(r"^i\(vd\)\s*=", done.stdout, re.M | re.I)
+                except subprocess.TimeoutExpired:
+                    printed = None
+            if not printed:
+                problems.append(f"{process} at {temperature} C")
+    return not problems, "no valid model at " + ", ".join(problems)
+
+
 def main():
     if shutil.which("ngspice") is None:
         print("ngspice is not installed")
@@ -93,6 +153,30 @@ def main():
     if not cases:
         failed += 1
         print("FAIL  no test case found")
+
+    # A geometry known to lack a model at 125 C must be caught, or the device check itself is broken.
+    caught, _ = device_loads(("nfet_01v8_lvt", "4.7", "4.4", "2"))
+    if caught:
+        failed += 1
+        print("FAIL  device check passed nfet_01v8_lvt w=4.7 l=4.4 nf=2, which has no model at 125 C")
+    else:
+        passed += 1
+        print("pass  device check catches nfet_01v8_lvt w=4.7 l=4.4 nf=2")
+
+    geometries = device_geometries()
+    with ThreadPoolExecutor(max_workers=min(8, os.cpu_count() or 1)) as pool:
+        results = list(pool.map(device_loads, geometries))
+    for geometry, (good, why) in zip(geometries, results):
+        name = "{} w={} l={} nf={}".format(*geometry)
+        if good:
+            passed += 1
+            print(f"pass  device {name}")
+        else:
+            failed += 1
+            print(f"FAIL  device {name}: {why}")
+    if not geometries:
+        failed += 1
+        print("FAIL  no device found in spice/")
     if missed:
         print(f"{missed} listed misses")
     print(f"{passed} passed, {failed} failed")
