@@ -1,0 +1,101 @@
+# gurbq
+
+gurbq is a duty-cycled 1 MHz second-order Butterworth gm-C low-pass filter for SKY130, an analog hard
+macro in the current-sense telemetry path of a power-management chip, ahead of its ADC. Two symmetric
+OTAs form a two-integrator loop on C1 and C2. A constant-gm bias on res_high_po sets their
+transconductance, and a 3-bit trim removes the process spread of R and C. The reference device runs
+near strong inversion and the input pairs nearer weak inversion, so the cutoff stays flat over
+temperature without a second trim. Between conversions the macro sleeps with both integrator nodes
+clamped at VCM, wakes within a few microseconds of EN, and raises READY once its output is valid.
+
+```
+             VCM ──────────────┬───────────────┐
+                            clamp            clamp
+  VIN ──►┌───────┐  VX   ┌─────┴─┐             │
+         │ OTA1  ├───┬──►│ OTA2  ├──────┬──────┴──► VOUT (to the ADC, 0.5 pF)
+  VOUT ─►└───┬───┘   C1  └───┬───┘      C2
+             │IB1            │IB2
+         ┌───┴───────────────┴───┐     ┌──────────┐   RUN  ┌───────────┐
+  TRIM ─►│ constant-gm bias,     ├────►│ drivers  │◄───────┤ sequencer ├──► READY
+         │ 7 thermometer legs    │ OK  │ and level├───────►│ (RTL)     │◄── CLK, RST_N
+  EN ───►└───────────────────────┘     │ shifters │BIAS_OK └───────────┘◄── EN
+                                       └──────────┘
+```
+
+## Results
+
+Every figure below comes from the schematic (transistors with junction areas and estimated wire
+loads), from `signoff run signoff/gurbq.toml` on this commit, at the corner named. The corners are tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, −40 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap
+low). Nothing has been drawn or extracted yet.
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| cutoff | 0.92 to 1.08 MHz | 1.045 MHz (trim code 4); 0.925 to 1.060 MHz over the corners, −40/27/125 C and 1.62/1.98 V | tt; ss_cold code 6, ff_hot code 0 |
+| passband_gain | ±0.5 dB | −0.046 dB | tt (−0.045 ss_cold, −0.046 ff_hot) |
+| peaking | at most 1 dB | 0.014 dB | tt (0.026 ff_hot) |
+| thd | at most −40 dBc | −74.7 dBc | tt (−74.0 ss_cold, −75.3 ff_hot) |
+| offset | ±20 mV at 3σ | mean −1.7 mV, σ 4.7 mV (30 samples) | tt |
+| noise (stretch) | below 300 µVrms | 144 µVrms, an estimate from .noise | tt (120 ss_cold, 177 ff_hot) |
+| wakeup | at most 5 µs | 1.58 µs | tt (1.64 ss_cold, 1.64 ff_hot) |
+| wakeup_fast (stretch) | at most 2 µs | 1.64 µs at worst | every corner |
+| active_current | at most 40 µA | 29.3 µA, VDDA and VCCD | tt |
+| sleep_current | at most 1 µA | 0.42 µA, VDDA and VCCD | ff_hot |
+| function_typical | at least 20 dB | 26.7 dB | tt |
+| function_corners | at least 20 dB | 27.4 dB, 28.1 dB | ss_cold, ff_hot |
+| stability | at least 45° | 64.2° (two-integrator loop; follower 86.4°) | tt (63.8° ff_hot) |
+| startup | at most 1 µs | 0.76 µs | tt (0.83 ss_cold, 0.71 ff_hot) |
+| ready_after_supply (project) | at least 0 µs | −5.3 µs, READY rises early on a supply ramp | tt, not met |
+| model_agreement, logic, flow | | not built yet | |
+
+Rows that are not met, and parts not built yet, are listed with their reasons in
+[signoff/pending](signoff/pending).
+
+## Sign-off
+
+The project is judged by `signoff`, a tool that this project needs on the machine (it is not part of
+the repository). It runs the benches in bench/ at every corner, with fixed-seed mismatch where a row
+asks for it, and holds each figure to the locked limits in signoff/gurbq.limits.toml. Only a last line
+of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in
+signoff/pending.
+
+## Use
+
+The machine needs ngspice 45, Yosys with read_slang, the SKY130 kit under `$PDK_ROOT`, Python 3,
+make and `signoff`.
+
+```
+make function      # builds the sequencer netlist and runs the whole macro at typical
+bash .ci/run       # builds everything, runs the tests and the whole sign-off, prints signoff/pending
+```
+
+`make test` runs the tests alone: known-answer cases for the measurement fragments in
+bench/measure/ and bench/trim_search.inc, and a check that every MOSFET geometry in spice/ has a valid
+model at −40 and 125 C in every process corner.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDDA, VSSA | supply | analog supply, 1.62 to 1.98 V, and the macro's only ground |
+| VCCD | supply | logic supply, 1.62 to 1.98 V |
+| VIN | input | signal, centred on VCM |
+| VOUT | output | filtered signal to the ADC's sampling input |
+| VCM | input | mid-rail reference, held on VX and VOUT in sleep |
+| EN | input | wake request, asynchronous |
+| CLK | input | sequencer clock, 10 MHz |
+| RST_N | input | asynchronous reset of the sequencer |
+| TRIM[2:0] | input | bias trim code, static |
+| READY | output | VOUT is valid and the bias is good |
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one hand-written subcircuit for each block; gurbq_caps.spice is written by scripts/gen_caps.py |
+| rtl/ | the wake-up sequencer |
+| bench/ | ngspice testbenches, their shared fixtures, and measurement fragments in bench/measure/ |
+| scripts/ | the capacitor netlist generator and the standard-cell netlist writer |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | the design review table and design notes |
+| tests/ | the test runner and its cases |
