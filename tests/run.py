@@ -39,19 +39,25 @@ def expectations(lines):
     return found
 
 
+def ngspice(deck):
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "deck.sp")
+        with open(path, "w") as handle:
+            handle.write(deck)
+        try:
+            return subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=120)
+        except subprocess.TimeoutExpired:
+            return None
+
+
 def run_case(path):
     lines = inline(path)
     wanted = expectations(lines)
     if not wanted:
         return False, "no expectation in the case"
-    with tempfile.TemporaryDirectory() as folder:
-        deck = os.path.join(folder, "case.sp")
-        with open(deck, "w") as handle:
-            handle.writelines(lines)
-        try:
-            done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=120)
-        except subprocess.TimeoutExpired:
-            return False, "ngspice timed out"
+    done = ngspice("".join(lines))
+    if done is None:
+        return False, "ngspice timed out"
     output = done.stdout + done.stderr
     figures = {}
     for line in output.splitlines():
@@ -118,16 +124,8 @@ def device_loads(geometry):
                 f"VD d 0 {0.9 * sign}",
                 f"VG g 0 {0.7 * sign}",
                 ".control", "op", "print i(VD)", ".endc", ".end", ""])
-            with tempfile.TemporaryDirectory() as folder:
-                path = os.path.join(folder, "device.sp")
-                with open(path, "w") as handle:
-                    handle.write(deck)
-                try:
-                    done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=120)
-                    printed = re.search(r"^i\(vd\)\s*=", done.stdout, re.M | re.I)
-                except subprocess.TimeoutExpired:
-                    printed = None
-            if not printed:
+            done = ngspice(deck)
+            if done is None or not re.search(r"^i\(vd\)\s*=", done.stdout, re.M | re.I):
                 problems.append(f"{process} at {temperature} C")
     return not problems, "no valid model at " + ", ".join(problems)
 
@@ -137,10 +135,30 @@ def main():
         print("ngspice is not installed")
         print("0 passed, 1 failed")
         return 1
+
+    # MEASUREMENT CASES
+    results = []
     cases = sorted(name for name in os.listdir(CASES) if name.endswith(".sp"))
+    if not cases:
+        results.append(("test cases", False, "no test case found"))
+    results += [(name, *run_case(os.path.join(CASES, name))) for name in cases]
+
+    # DEVICE MODELS
+    # A geometry known to lack a model at 125 C must be caught, or the device check itself is broken.
+    caught, _ = device_loads(("nfet_01v8_lvt", "4.7", "4.4", "2"))
+    results.append(("device check of nfet_01v8_lvt w=4.7 l=4.4 nf=2", not caught,
+                    "it passed a geometry that has no model at 125 C"))
+    geometries = device_geometries()
+    if not geometries:
+        results.append(("devices", False, "no device found in spice/"))
+    with ThreadPoolExecutor(max_workers=min(8, os.cpu_count() or 1)) as pool:
+        checked = list(pool.map(device_loads, geometries))
+    results += [("device {} w={} l={} nf={}".format(*geometry), good, why)
+                for geometry, (good, why) in zip(geometries, checked)]
+
+    # REPORT
     passed = failed = missed = 0
-    for name in cases:
-        good, why = run_case(os.path.join(CASES, name))
+    for name, good, why in results:
         if good:
             passed += 1
             print(f"pass  {name}")
@@ -150,33 +168,6 @@ def main():
         else:
             failed += 1
             print(f"FAIL  {name}: {why}")
-    if not cases:
-        failed += 1
-        print("FAIL  no test case found")
-
-    # A geometry known to lack a model at 125 C must be caught, or the device check itself is broken.
-    caught, _ = device_loads(("nfet_01v8_lvt", "4.7", "4.4", "2"))
-    if caught:
-        failed += 1
-        print("FAIL  device check passed nfet_01v8_lvt w=4.7 l=4.4 nf=2, which has no model at 125 C")
-    else:
-        passed += 1
-        print("pass  device check catches nfet_01v8_lvt w=4.7 l=4.4 nf=2")
-
-    geometries = device_geometries()
-    with ThreadPoolExecutor(max_workers=min(8, os.cpu_count() or 1)) as pool:
-        results = list(pool.map(device_loads, geometries))
-    for geometry, (good, why) in zip(geometries, results):
-        name = "{} w={} l={} nf={}".format(*geometry)
-        if good:
-            passed += 1
-            print(f"pass  device {name}")
-        else:
-            failed += 1
-            print(f"FAIL  device {name}: {why}")
-    if not geometries:
-        failed += 1
-        print("FAIL  no device found in spice/")
     if missed:
         print(f"{missed} listed misses")
     print(f"{passed} passed, {failed} failed")
