@@ -2,14 +2,15 @@ gurbq ac response with the trim code of the process corner
 .include spice/gurbq_core.spice
 .include spice/gurbq_top.spice
 .include bench/awake.inc
+.include bench/search_copy.inc
 
 * INPUT
 VSIG vin_src 0 DC {vdda_run/2} AC 1
 RIN vin_src vin 1k
 
 .control
-save vout
-set search_node = vout
+save vout search_vout
+set search_node = search_vout
 .include bench/trim_search.inc
 
 * RESPONSE AT THE CORNER

@@ -1,5 +1,5 @@
 * SUPPLIES
-* searching = 1 runs the macro at 27 C and 1.8 V for the trim search.
+* searching = 1 runs the macro at 27 C and 1.8 V for a trim search on itself or on the search copy.
 .param searching = 0
 .param code = 4
 .param vdd_corner = {vdd}

@@ -1,13 +1,19 @@
 * SEARCH COPY
-* A second macro, held awake, finds the trim code in AC while the sequencer rests. It is unpowered
-* outside the search.
+* A second macro, held awake, finds the trim code in AC while the bench's own macro rests. It is
+* unpowered outside the search. The code is chosen once for each process corner, so the copy is the
+* corner's nominal die: the kit's mismatch switch is off inside it, and a mismatch run keeps its
+* samples on the bench's own macro only.
+.subckt gurbq_nominal_die VDDA VSSA VCCD VIN VOUT VCM EN RUN TRIM0 TRIM1 TRIM2 BIAS_OK
+.param MC_MM_SWITCH = 0
+XTOP VDDA VSSA VCCD VIN VOUT VCM EN RUN TRIM0 TRIM1 TRIM2 BIAS_OK gurbq_top
+.ends gurbq_nominal_die
 VDDA_SEARCH search_vdda 0 {searching > 0.5 ? 1.8 : 0}
 VCM_SEARCH search_vcm_src 0 {searching > 0.5 ? 0.9 : 0}
 RCM_SEARCH search_vcm_src search_vcm 2k
 VIN_SEARCH search_vin_src 0 DC {searching > 0.5 ? 0.9 : 0} AC 1
 RIN_SEARCH search_vin_src search_vin 1k
 XTOP_SEARCH search_vdda 0 search_vdda search_vin search_vout search_vcm search_vdda search_vdda
-+ search_trim0 search_trim1 search_trim2 search_bias_ok gurbq_top
++ search_trim0 search_trim1 search_trim2 search_bias_ok gurbq_nominal_die
 VTRIM0_SEARCH search_trim0 0 {searching > 0.5 ? 1.8*(code - 2*floor(code/2)) : 0}
 VTRIM1_SEARCH search_trim1 0 {searching > 0.5 ? 1.8*(floor(code/2) - 2*floor(code/4)) : 0}
 VTRIM2_SEARCH search_trim2 0 {searching > 0.5 ? 1.8*floor(code/4) : 0}

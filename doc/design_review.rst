@@ -80,11 +80,15 @@ severity, the fix taken into the design, and the run that covers it. No limit wa
        at least 1.6 times the pull-up
    * - S2
      - The cutoff budget allows 0.3% for mismatch, while the mirror offset budget implies several
-       percent of gm spread.
+       percent of gm spread, and the trim code is fixed for each process corner.
      - high
-     - Still open. A fixed-seed mismatch run of the cutoff with the corner's trim code is listed
-       in signoff/pending.
-     - not run yet
+     - The case held, and worse than read: the beta multiplier amplifies its own mirror and pair
+       mismatch about three times, so the cutoff spreads 4.1% at 1σ at tt (bias 3.3%, OTAs 1.6%).
+       Three attempts at larger multiplier devices and a larger ratio fell short or slowed the bias
+       start-up past 1 µs (doc/notes/cutoff_mismatch.md). Still open: the project row
+       cutoff_mismatch misses and stands in signoff/pending.
+     - cutoff_mismatch row of signoff/gurbq.toml (ac bench, 30 fixed seeds, code found on a nominal
+       search copy); scratch decks for the split by block
    * - S3
      - With the reference near strong inversion the cutoff does not follow 1/(RC), so the trim range
        may not cover crossed corners.

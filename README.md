@@ -45,6 +45,7 @@ low). Nothing has been drawn or extracted yet.
 | function_corners | at least 20 dB | 27.4 dB, 28.1 dB | ss_cold, ff_hot |
 | stability | at least 45° | 64.2° (two-integrator loop; follower 86.4°) | tt (63.8° ff_hot) |
 | startup | at most 1 µs | 0.76 µs | tt (0.83 ss_cold, 0.71 ff_hot) |
+| cutoff_mismatch (project) | mean ± 3σ within 0.92 to 1.08 MHz | mean 1.040 MHz, σ 4.1%, mean ± 3σ 0.911 to 1.169 MHz (30 samples, code 4 of the nominal die) | tt, not met |
 | ready_after_supply (project) | at least 0 µs | −5.3 µs, READY rises early on a supply ramp | tt, not met |
 | model_agreement, logic, flow | | not built yet | |
 

@@ -1,0 +1,60 @@
+# Cutoff spread from mismatch, with the trim code of the process corner
+
+The trim code is chosen once at 27 C and 1.8 V for each process corner, so device mismatch moves the
+cutoff of each die away from that corner's value, and the trim can't take it out.
+
+## What was run
+
+- `signoff sim signoff/gurbq.toml ac --corner tt --samples 30` (schematic, 30 fixed seeds). With the
+  search on the die itself, each sample took its own code (2 to 4) and the cutoff stayed within
+  0.956 to 1.046 MHz (σ 2.9%), which is a per-die trim that the specification doesn't allow. The ac
+  bench now searches on bench/search_copy.inc, a nominal die of the same corner with the kit's
+  mismatch switch off inside it. Every sample then runs code 4, and the cutoff spreads from 0.965 to
+  1.152 MHz, mean 1.040 MHz, σ 4.1%; mean ± 3σ is 0.911 to 1.169 MHz, against 0.92 to 1.08 MHz.
+- The same with `--corner ss_cold`: code 6, σ 5.3%, mean ± 3σ 0.837 to 1.154 MHz.
+- Scratch decks outside the repository, copied from the runs above, with the kit's mismatch switch
+  set to 0 inside every block but one (or every device group but one), 30 seeds, code 4, 27 C, 1.8 V,
+  tt. σ of the cutoff from each part alone:
+
+| Part | σ |
+|---|---|
+| bias, all | 3.31% |
+| multiplier PMOS mirror | 2.72% |
+| multiplier NMOS pair | 1.33% |
+| output base and trim legs | 0.48% |
+| res_high_po | 0.34% |
+| OTAs, all | 1.58% |
+| OTA tail mirror | 1.10% |
+| OTA PMOS loads and mirrors | 1.01% |
+| OTA NMOS output mirror | 0.58% |
+| input pairs | 0.02% |
+| capacitors | 0.01% |
+| drivers and clamps | 0.00% |
+
+## Cause
+
+The beta multiplier runs near strong inversion for the temperature flattening, so its loop has
+little gain. At tt the operating point reads V_R = 144 mV, 1/gm of the single device 101 kΩ, 1/gm of
+the four-finger side 52 kΩ and R 80 kΩ. A ratio error ε of the PMOS mirror changes the current by
+101/(80 + 52 − 101) = 3.3 ε, and a threshold difference ΔV of the NMOS pair changes it by
+ΔV/55 mV. The multiplier PMOS runs at gm/ID 10.7 at tt and 14.3 at ss_cold, where the gate line sits
+at 0.40 V and leaves no headroom for a stronger inversion. The OTA's gm follows the current to the
+power 0.65, and both OTAs share the reference, so its mismatch is not averaged.
+
+## Attempts
+
+1. K = 8 (eight NMOS fingers on the resistor side, res_high_po 150 µm long): σ 3.06%, but the
+   cutoff at code 4 moved +1.8% at −40 C and −3.6% at 125 C (before: +0.2%, −2.2%). Scratch decks.
+2. Multiplier PMOS at four times the area, as series-parallel units of the same w=2 l=4 finger that
+   the outputs use: σ 2.78%. Scratch decks.
+3. As 2, with the NMOS at four times the area (w=2 l=14): σ 2.73%, the bias alone 1.69%. The bias
+   start-up then took 1.71 µs at tt and 1.84 µs at ss_cold against 1 µs
+   (`signoff sim ... startup`, schematic). Not kept.
+
+## State
+
+To hold mean ± 3σ within ±8% around 1.045 MHz, σ must stay near 1.1%: about 0.6% from the reference
+and 0.9% from the OTAs. At the same start-up time the multiplier can't have the area that this
+needs, and larger OTA mirrors lengthen the excess delay (ota_excess_delay.md). A reference whose
+loop amplifies its mismatch less, with a faster start-up, is needed. The row cutoff_mismatch of
+signoff/gurbq.toml measures this case and stands in signoff/pending.
