@@ -3,7 +3,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 NO_USE := sky130_fd_sc_hd__lpflow_*
 
-.PHONY: all seq caps function test signoff check clean
+.PHONY: all seq caps function test crossed signoff check clean
 
 all: seq caps
 
@@ -33,6 +33,10 @@ function: all
 
 test: all
 	$(PYTHON) tests/run.py
+
+# SWEEP OUTSIDE CI: the cutoff over crossed transistor and res/cap corners, recorded in doc/notes/trim_range.md
+crossed: all
+	$(PYTHON) scripts/crossed_corners.py
 
 signoff: all
 	signoff run signoff/gurbq.toml

@@ -93,10 +93,11 @@ severity, the fix taken into the design, and the run that covers it. No limit wa
      - With the reference near strong inversion the cutoff does not follow 1/(RC), so the trim range
        may not cover crossed corners.
      - medium
-     - The case holds: the spread at 27 C over tt, ss, ff, sf and fs with res and cap nominal, high
-       and low is 1.92, not 1.73. The steps were widened to 10% in cutoff. ss with low res and cap
-       is still about 10% high on code 0. Still open, listed in signoff/pending.
-     - an experiment sweep of the cutoff on the schematic, outside CI
+     - The case holds: the spread at 27 C over tt, ss, ff, sf and fs with res and cap low, typical
+       and high is 1.92, not 1.73. The steps were widened to 10% in cutoff, which still leaves four
+       crossed pairs outside ±8% once supply and temperature are added (ss with low res and cap
+       1.141 MHz, fs with high res and cap 0.889 MHz). Still open, listed in signoff/pending.
+     - ``make crossed`` on the schematic, outside CI (doc/notes/trim_range.md)
    * - S4
      - The cutoff row could pass on the schematic while the extracted core misses.
      - medium

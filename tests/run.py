@@ -8,6 +8,9 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+from decks import inline, model_header  # noqa: E402
+import crossed_corners  # noqa: E402
 CASES = os.path.join(ROOT, "tests", "cases")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)")
 EXPECT = re.compile(r"^\*\s*expect\s+(\S+)\s+(\S+)(?:\s+(\S+))?")
@@ -15,19 +18,6 @@ KNOWN_MISSES = set()
 DEVICE = re.compile(r"^X\S+\s+(?:\S+\s+){4}sky130_fd_pr__(\w*fet\w*)\s+(.*)$")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 125)
-
-
-def inline(path, seen=()):
-    lines = []
-    with open(path) as handle:
-        for line in handle:
-            match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
-            target = os.path.join(ROOT, match.group(1)) if match else None
-            if target and os.path.exists(target) and target not in seen:
-                lines += inline(target, seen + (target,))
-            else:
-                lines.append(line)
-    return lines
 
 
 def expectations(lines):
@@ -96,29 +86,15 @@ def device_geometries():
     return sorted(found)
 
 
-def model_header(combined, process):
-    # The continuous models load in a fraction of the time that the .lib call takes.
-    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    for name in (f"parameters_fet_{process}", "parameters_res_nom", "parameters_cap_nom", "models_global",
-                 "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"):
-        lines.append(f".include {combined}/continuous/{name}.spice")
-    lines.append(f".include {combined}/corners/{process}.spice")
-    lines.append(f".include {combined}/corners/{process}/specialized_cells.spice")
-    lines.append(f".include {combined}/rescap/res_typical__cap_typical.spice")
-    lines.append(f".include {combined}/rescap/res_typical__cap_typical__lin.spice")
-    return lines
-
-
 def device_loads(geometry):
     model, width, length, fingers = geometry
-    combined = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
     sign = -1 if model.startswith("p") else 1
     problems = []
     for process in PROCESSES:
         for temperature in TEMPERATURES:
             deck = "\n".join([
                 f"{model} w={width} l={length} nf={fingers} at {process}, {temperature} C",
-                *model_header(combined, process),
+                *model_header(process),
                 f".temp {temperature}",
                 f"X1 d g 0 0 sky130_fd_pr__{model} w={width} l={length} nf={fingers}",
                 f"VD d 0 {0.9 * sign}",
@@ -128,6 +104,25 @@ def device_loads(geometry):
             if done is None or not re.search(r"^i\(vd\)\s*=", done.stdout, re.M | re.I):
                 problems.append(f"{process} at {temperature} C")
     return not problems, "no valid model at " + ", ".join(problems)
+
+
+def sweep_cases():
+    def read(name):
+        with open(os.path.join(CASES, name)) as handle:
+            return crossed_corners.figures(handle.read())
+
+    low, high = (4, 0.931), (4, 1.062)
+    checks = [
+        ("sweep reads code and cutoff", read("sweep_ac_good.txt") == (4, 1.0452)),
+        ("sweep refuses a run without a cutoff", read("sweep_ac_no_cutoff.txt") is None),
+        ("sweep refuses a cutoff printed twice", read("sweep_ac_twice.txt") is None),
+        ("sweep range, low first", crossed_corners.summary([low, high]) == (4, 0.931, 1.062)),
+        ("sweep range, high first", crossed_corners.summary([high, low]) == (4, 0.931, 1.062)),
+        ("sweep refuses a failed run", crossed_corners.summary([low, None]) is None),
+        ("sweep refuses codes that differ", crossed_corners.summary([low, (5, 1.0)]) is None),
+        ("sweep refuses no runs", crossed_corners.summary([]) is None),
+    ]
+    return [(name, good, "unexpected result") for name, good in checks]
 
 
 def main():
@@ -142,6 +137,9 @@ def main():
     if not cases:
         results.append(("test cases", False, "no test case found"))
     results += [(name, *run_case(os.path.join(CASES, name))) for name in cases]
+
+    # CROSSED-CORNER SWEEP
+    results += sweep_cases()
 
     # DEVICE MODELS
     # A geometry known to lack a model at 125 C must be caught, or the device check itself is broken.

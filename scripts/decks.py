@@ -1,0 +1,37 @@
+"""Decks that run outside signoff: the kit's model header and the inlining of includes."""
+import os
+import re
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+COMBINED = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
+RESCAP = {"low": "low", "typical": "nom", "high": "high"}
+
+
+def model_header(process, rescap="typical"):
+    # The continuous models load in a fraction of the time that the .lib call takes.
+    # The kit moves res and cap together: both low, both typical or both high.
+    level = RESCAP[rescap]
+    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    for name in (f"parameters_fet_{process}", f"parameters_res_{level}", f"parameters_cap_{level}", "models_global",
+                 "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"):
+        lines.append(f".include {COMBINED}/continuous/{name}.spice")
+    lines.append(f".include {COMBINED}/corners/{process}.spice")
+    lines.append(f".include {COMBINED}/corners/{process}/specialized_cells.spice")
+    lines.append(f".include {COMBINED}/rescap/res_{rescap}__cap_{rescap}.spice")
+    lines.append(f".include {COMBINED}/rescap/res_{rescap}__cap_{rescap}__lin.spice")
+    return lines
+
+
+def inline(path, seen=()):
+    # Paths in .include lines are relative to the project's root, as signoff runs them.
+    lines = []
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+            target = os.path.join(ROOT, match.group(1)) if match else None
+            if target and os.path.exists(target) and target not in seen:
+                lines += inline(target, seen + (target,))
+            else:
+                lines.append(line)
+    return lines

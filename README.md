@@ -70,9 +70,11 @@ make function      # builds the sequencer netlist and runs the whole macro at ty
 bash .ci/run       # builds everything, runs the tests and the whole sign-off, prints signoff/pending
 ```
 
-`make test` runs the tests alone: known-answer cases for the measurement fragments in
-bench/measure/ and bench/trim_search.inc, and a check that every MOSFET geometry in spice/ has a valid
-model at −40 and 125 C in every process corner.
+`make test` runs the tests alone: known-answer cases for the measurement fragments in bench/measure/
+and bench/trim_search.inc and for the sweep's reading of its runs, and a check that every MOSFET
+geometry in spice/ has a valid model at −40 and 125 C in every process corner. `make crossed` sweeps
+the cutoff over crossed transistor and res/cap corners (about a minute on 8 cores, outside CI; its
+last result is in doc/notes/trim_range.md).
 
 ## Pins
 
@@ -96,7 +98,7 @@ model at −40 and 125 C in every process corner.
 | spice/ | one hand-written subcircuit for each block; gurbq_caps.spice is written by scripts/gen_caps.py |
 | rtl/ | the wake-up sequencer |
 | bench/ | ngspice testbenches, their shared fixtures, and measurement fragments in bench/measure/ |
-| scripts/ | the capacitor netlist generator and the standard-cell netlist writer |
+| scripts/ | the capacitor netlist generator, the standard-cell netlist writer, the crossed-corner sweep and its deck helpers |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review table and design notes |
 | tests/ | the test runner and its cases |
