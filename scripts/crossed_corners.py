@@ -9,14 +9,11 @@ cutoff lies outside the limits or if any run fails.
 import argparse
 import os
 import re
-import subprocess
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 
-from decks import ROOT, inline, model_header
+from decks import PROCESSES, ROOT, inline, model_header, ngspice
 
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 RESCAPS = ("low", "typical", "high")
 POINTS = [(temp, vdd) for temp in (-40, 27, 125) for vdd in (1.62, 1.98)]
 LEAVES = ("gurbq_ota", "gurbq_caps", "gurbq_bias", "gurbq_clamp", "gurbq_drv")
@@ -56,18 +53,8 @@ def summary(results):
 
 
 def simulate(job):
-    process, rescap, temp, vdd = job
-    with tempfile.TemporaryDirectory() as folder:
-        path = os.path.join(folder, "ac.sp")
-        with open(path, "w") as handle:
-            handle.write(deck(*job))
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write("set num_threads=1\nset ngbehavior=hsa\n")
-        try:
-            done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=600)
-        except subprocess.TimeoutExpired:
-            return None
-    if done.returncode != 0:
+    done = ngspice(deck(*job), timeout=600, spiceinit="set num_threads=1\nset ngbehavior=hsa\n")
+    if done is None or done.returncode != 0:
         return None
     return figures(done.stdout)
 

@@ -1,11 +1,14 @@
 """Decks that run outside signoff: the kit's model header and the inlining of includes."""
 import os
 import re
+import subprocess
+import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 COMBINED = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
 RESCAP = {"low": "low", "typical": "nom", "high": "high"}
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 
 def model_header(process, rescap="typical"):
@@ -35,3 +38,18 @@ def inline(path, seen=()):
             else:
                 lines.append(line)
     return lines
+
+
+def ngspice(deck, timeout, spiceinit=None):
+    """Runs one deck in batch mode in a folder of its own; None on a time-out."""
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "deck.sp")
+        with open(path, "w") as handle:
+            handle.write(deck)
+        if spiceinit is not None:
+            with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+                handle.write(spiceinit)
+        try:
+            return subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            return None

@@ -2,21 +2,18 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
-from decks import inline, model_header  # noqa: E402
+from decks import PROCESSES, inline, model_header, ngspice  # noqa: E402
 import crossed_corners  # noqa: E402
 CASES = os.path.join(ROOT, "tests", "cases")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)")
 EXPECT = re.compile(r"^\*\s*expect\s+(\S+)\s+(\S+)(?:\s+(\S+))?")
 KNOWN_MISSES = set()
 DEVICE = re.compile(r"^X\S+\s+(?:\S+\s+){4}sky130_fd_pr__(\w*fet\w*)\s+(.*)$")
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 125)
 
 
@@ -29,23 +26,12 @@ def expectations(lines):
     return found
 
 
-def ngspice(deck):
-    with tempfile.TemporaryDirectory() as folder:
-        path = os.path.join(folder, "deck.sp")
-        with open(path, "w") as handle:
-            handle.write(deck)
-        try:
-            return subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=120)
-        except subprocess.TimeoutExpired:
-            return None
-
-
 def run_case(path):
     lines = inline(path)
     wanted = expectations(lines)
     if not wanted:
         return False, "no expectation in the case"
-    done = ngspice("".join(lines))
+    done = ngspice("".join(lines), timeout=120)
     if done is None:
         return False, "ngspice timed out"
     output = done.stdout + done.stderr
@@ -100,7 +86,7 @@ def device_loads(geometry):
                 f"VD d 0 {0.9 * sign}",
                 f"VG g 0 {0.7 * sign}",
                 ".control", "op", "print i(VD)", ".endc", ".end", ""])
-            done = ngspice(deck)
+            done = ngspice(deck, timeout=120)
             if done is None or not re.search(r"^i\(vd\)\s*=", done.stdout, re.M | re.I):
                 problems.append(f"{process} at {temperature} C")
     return not problems, "no valid model at " + ", ".join(problems)
