@@ -3,9 +3,9 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 NO_USE := sky130_fd_sc_hd__lpflow_*
 
-.PHONY: all seq caps function test crossed signoff check clean
+.PHONY: all seq caps layout function test crossed signoff check clean
 
-all: seq caps
+all: seq caps layout
 
 # SEQUENCER AS STANDARD CELLS
 seq: build/seq/gurbq_seq.spice
@@ -27,6 +27,12 @@ caps: spice/gurbq_caps.spice
 spice/gurbq_caps.spice: scripts/gen_caps.py
 	$(PYTHON) $< $@
 
+# DRAWN CORE
+layout: build/gds/gurbq_core.gds
+
+build/gds/gurbq_core.gds: layout/gurbq_core.py layout/ota.py layout/caps.py layout/layers.py
+	$(PYTHON) layout/gurbq_core.py $@
+
 # MAIN JOB AND TESTS
 function: all
 	signoff sim signoff/gurbq.toml function --corner tt
@@ -39,10 +45,12 @@ crossed: all
 	$(PYTHON) scripts/crossed_corners.py
 
 signoff: all
+	signoff run signoff/core.toml
 	signoff run signoff/gurbq.toml
 
 check: test
-	@status=0; signoff run signoff/gurbq.toml || status=$$?; \
+	@status=0; signoff run signoff/core.toml || status=$$?; \
+	signoff run signoff/gurbq.toml || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:

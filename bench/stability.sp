@@ -3,6 +3,12 @@ gurbq phase margin of the OTA2 follower loop and of the two-integrator loop
 .include spice/gurbq_top.spice
 .include bench/awake.inc
 
+* OPEN-LOOP COPIES
+* A loop inside the drawn core can't be opened in its extracted netlist, so the two copies below
+* are built from the schematic OTA and capacitor array, without the core's wiring.
+.include spice/gurbq_ota.spice
+.include spice/gurbq_caps.spice
+
 * INPUT OF THE SEARCH
 VSIG vin_src 0 DC {vdda_run/2} AC 1
 RIN vin_src vin 1k

@@ -20,10 +20,6 @@ lines = [
     "",
     "* C2 ON VOUT",
     *units("C2", "VOUT", C2_UNITS),
-    "",
-    "* WIRE LOAD ESTIMATE",
-    "Cw_vx VX VSSA 60f",
-    "Cw_vout VOUT VSSA 40f",
     ".ends gurbq_caps",
 ]
 

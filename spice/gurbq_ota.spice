@@ -28,12 +28,5 @@ XM12 turn PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd
 XM13 drain_p PD_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM14 drain_n PD_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* WIRE LOAD ESTIMATE
-Cw_drain_p drain_p VSSA 3f
-Cw_drain_n drain_n VSSA 3f
-Cw_turn turn VSSA 3f
-Cw_tail tail VSSA 3f
-Cw_replica replica VSSA 3f
-Cw_OUT OUT VSSA 5f
 
 .ends gurbq_ota
