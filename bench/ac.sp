@@ -20,6 +20,7 @@ let response_db = vdb(vout)
 let gain_10k_db = response_10k_db
 let peaking_db = response_peaking_db
 let f3db_mhz = response_3db_hz/1e6
-print gain_10k_db peaking_db f3db_mhz
+let cutoff_deviation_pct = 100 * (f3db_mhz - 1)
+print gain_10k_db peaking_db f3db_mhz cutoff_deviation_pct
 .endc
 .end

@@ -1,8 +1,11 @@
 * TRIM SEARCH
 * Picks the code whose cutoff at 27 C and 1.8 V lies nearest f_target, then returns to the corner.
 * The bench names the output to search on in the variable search_node.
+* The target sits above 1 MHz because the cutoff falls more than it rises over temperature and
+* supply at every process corner. A code chosen against 1 MHz lands at a window's low edge, where
+* a small shift at 27 C tips the search to the code below.
 let temp_corner = $temp
-let f_target = 1.0e6
+let f_target = 1.012e6
 let best_code = -1
 let best_error = 1e30
 let code_index = 0

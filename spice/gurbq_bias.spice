@@ -18,7 +18,7 @@ XMN2D n2 ng src VSSA sky130_fd_pr__nfet_01v8 w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=
 * The cascode keeps the drain of the wide side off the supply. Its gate on the
 * reference line leaves about 0.2 V across the wide side.
 XMK2 pg ng n2 VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XR1 src rbot VSSA sky130_fd_pr__res_high_po w=0.5 l=117.45 $ about 80 kohm, sets the middle code near 1 MHz
+XR1 src rbot VSSA sky130_fd_pr__res_high_po w=0.5 l=116.15 $ about 79 kohm, centres the cutoff windows of the locked corners on their codes
 XMR rbot PD_B VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ under 1% of R
 
 * START-UP
