@@ -1,10 +1,14 @@
 gurbq bias start-up from power-down, and READY on a rising supply
 .include build/seq/gurbq_seq.spice
 .include spice/gurbq_core.spice
+.include spice/gurbq_top.spice
+.include bench/search_copy.inc
 
 * SUPPLIES
-* ramp = 1 raises VDDA from 0 V with EN already high.
+* ramp = 1 raises VDDA from 0 V with EN already high, awake = 1 holds EN high from the start.
 .param ramp = 0
+.param awake = 0
+.param searching = 0
 .param code = 4
 VDDA vdda 0 PWL(0 {ramp > 0.5 ? 0 : vdd} 1u {ramp > 0.5 ? 0 : vdd} 21u {vdd})
 VCCD vccd 0 {vccd}
@@ -19,7 +23,7 @@ VCLK clk_src 0 PULSE(0 {vccd} 25n 2n 2n 48n 100n)
 RCLK clk_src clk 200
 VRST rst_src 0 PWL(0 0 100n 0 105n {vccd})
 RRST rst_src rst_n 1k
-VEN en_src 0 PWL(0 {ramp > 0.5 ? vccd : 0} 1u {ramp > 0.5 ? vccd : 0} 1.005u {vccd})
+VEN en_src 0 PWL(0 {ramp + awake > 0.5 ? vccd : 0} 1u {ramp + awake > 0.5 ? vccd : 0} 1.005u {vccd})
 REN en_src en 1k
 VTRIM0 trim0 0 {vccd*(code - 2*floor(code/2))}
 VTRIM1 trim1 0 {vccd*(floor(code/2) - 2*floor(code/4))}
@@ -40,6 +44,9 @@ VSIG vin_src 0 {vdd/2}
 RIN vin_src vin 1k
 
 .control
+set search_node = search_vout
+.include bench/trim_search.inc
+
 save vbias_sense#branch vdda vccd en ready
 
 * ENABLE STEP
@@ -56,6 +63,17 @@ let settle_tolerance = 1
 let t_bias_us = settle_time * 1e6
 let i_bias_ua = abs(settle_expect) * 1e6
 print t_bias_us i_bias_ua
+set started_ua = "$&i_bias_ua"
+
+* OPERATING POINT AWAKE
+* The bias current that the solver finds with EN high is the reference for the one that the
+* start-up reached, so a multiplier that settles in a wrong state shows as a ratio away from 1.
+alterparam awake = 1
+reset
+op
+let i_bias_ratio = $started_ua / abs(i(vbias_sense) * 1e6)
+print i_bias_ratio
+alterparam awake = 0
 
 * SUPPLY RAMP WITH EN HIGH
 alterparam ramp = 1
