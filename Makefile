@@ -3,7 +3,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 NO_USE := sky130_fd_sc_hd__lpflow_*
 
-.PHONY: all seq caps layout function test crossed signoff check clean
+.PHONY: all seq caps layout function test crossed crossings signoff check clean
 
 all: seq caps layout
 
@@ -43,6 +43,15 @@ test: all
 # SWEEP OUTSIDE CI: the cutoff over crossed transistor and res/cap corners, recorded in doc/notes/trim_range.md
 crossed: all
 	$(PYTHON) scripts/crossed_corners.py
+
+# BLOCK BENCHES AT THE CROSSINGS, OUTSIDE CI: recorded in doc/notes/crossings.md
+CROSSINGS := ss_cold_lowrc ff_hot_highrc sf_cold sf_hot fs_cold fs_hot
+crossings: all
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  signoff sim bench/crossings.toml bias clamp ota wakeup supply --corner $$corner --samples 0 -j 4 \
+	    --out build/crossings/$$corner | tee build/crossings/$$corner.log; \
+	done
 
 signoff: all
 	signoff run signoff/core.toml
