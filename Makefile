@@ -3,7 +3,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 NO_USE := sky130_fd_sc_hd__lpflow_*
 
-.PHONY: all seq caps layout function test crossed crossings signoff check clean
+.PHONY: all seq caps layout plots function test crossed crossings signoff check clean
 
 all: seq caps layout
 
@@ -32,6 +32,11 @@ layout: build/gds/gurbq_core.gds
 
 build/gds/gurbq_core.gds: layout/gurbq_core.py layout/ota.py layout/caps.py layout/layers.py
 	$(PYTHON) layout/gurbq_core.py $@
+
+plots: doc/gurbq_core.png
+
+doc/gurbq_core.png: build/gds/gurbq_core.gds layout/plot.py
+	$(PYTHON) layout/plot.py $< $@
 
 # MAIN JOB AND TESTS
 function: all
