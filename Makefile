@@ -47,6 +47,7 @@ test: all
 
 # SWEEP OUTSIDE CI: the cutoff over crossed transistor and res/cap corners, recorded in doc/notes/trim_range.md
 crossed: all
+	signoff extract signoff/core.toml gurbq_core
 	$(PYTHON) scripts/crossed_corners.py
 
 # BLOCK BENCHES AT THE CROSSINGS, OUTSIDE CI: recorded in doc/notes/crossings.md

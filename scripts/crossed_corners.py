@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Cutoff over crossed process and res/cap corners, with the trim code that each finds at 27 C, 1.8 V.
 
-Runs bench/ac.sp on the schematic for every transistor corner (tt ss ff sf fs) with res and cap
+Runs bench/ac.sp on the extracted core and the schematic of the other blocks, for every transistor corner (tt ss ff sf fs) with res and cap
 low, typical and high, at -40, 27 and 125 C and 1.62 and 1.98 V. Each run searches its own code on
 the nominal search copy at 27 C and 1.8 V. Prints one line for each corner pair and exits 1 if a
 cutoff lies outside the limits or if any run fails.
@@ -16,7 +16,8 @@ from decks import PROCESSES, ROOT, inline, model_header, ngspice
 
 RESCAPS = ("low", "typical", "high")
 POINTS = [(temp, vdd) for temp in (-40, 27, 125) for vdd in (1.62, 1.98)]
-LEAVES = ("gurbq_ota", "gurbq_caps", "gurbq_bias", "gurbq_clamp", "gurbq_drv")
+LEAVES = ("gurbq_bias", "gurbq_clamp", "gurbq_drv")
+CORE = os.path.join(ROOT, "build", "extracted", "gurbq_core.spice")
 FIGURE = re.compile(r"^\s*(trim_code|f3db_mhz)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
@@ -25,7 +26,8 @@ def deck(process, rescap, temp, vdd):
     lines += [line + "\n" for line in model_header(process, rescap)]
     lines += [f".temp {temp}\n", f".param vdd={vdd}\n", f".param vccd={vdd}\n"]
     lines += [f".include {ROOT}/spice/{leaf}.spice\n" for leaf in LEAVES]
-    lines += inline(os.path.join(ROOT, "bench", "ac.sp"))[1:]
+    lines += [f".include {CORE}\n"]
+    lines += inline(os.path.join(ROOT, "bench", "ac.sp"), skip=("spice/gurbq_core.spice",))[1:]
     return "".join(lines)
 
 

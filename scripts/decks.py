@@ -26,15 +26,18 @@ def model_header(process, rescap="typical"):
     return lines
 
 
-def inline(path, seen=()):
-    # Paths in .include lines are relative to the project's root, as signoff runs them.
+def inline(path, seen=(), skip=()):
+    # Paths in .include lines are relative to the project's root, as signoff runs them. Included
+    # files named in skip are left out, for a block that the caller brings in another view.
     lines = []
     with open(path) as handle:
         for line in handle:
             match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+            if match and match.group(1) in skip:
+                continue
             target = os.path.join(ROOT, match.group(1)) if match else None
             if target and os.path.exists(target) and target not in seen:
-                lines += inline(target, seen + (target,))
+                lines += inline(target, seen + (target,), skip)
             else:
                 lines.append(line)
     return lines

@@ -11,32 +11,36 @@ Fix: the legs were retuned to cutoff steps of 1.10 (current steps near 1.15). Ei
 
 ## Crossed corners
 
-`make crossed` (scripts/crossed_corners.py) runs bench/ac.sp on the schematic for tt, ss, ff, sf and
-fs with res and cap low, typical and high. Each pair finds its code at 27 C and 1.8 V on the
-nominal search copy, then reads the cutoff at −40, 27 and 125 C and 1.62 and 1.98 V. Its pairs with
-typical res and cap for tt, ss high and ff low repeat the locked corners of `signoff run` to four
-digits. Result on the schematic, at the commit that added the sweep:
+`make crossed` (scripts/crossed_corners.py) runs bench/ac.sp on the extracted core, with the other
+blocks as schematics, for tt, ss, ff, sf and fs with res and cap low, typical and high. Each pair
+finds its code at 27 C and 1.8 V on the nominal search copy, then reads the cutoff at −40, 27 and
+125 C and 1.62 and 1.98 V. Its pairs with typical res and cap for tt, ss high and ff low repeat the
+locked corners of `signoff sim` to four digits. Result with the drawn core and the bias resistor
+of 116.15 µm, outside CI:
 
 | Transistors | res and cap | Code | Lowest MHz | Highest MHz |
 |---|---|---|---|---|
-| tt | low | 0 | 0.9860 | 1.0657 |
-| tt | typical | 4 | 1.0037 | 1.0596 |
-| tt | high | 7 | 0.9659 | 1.0898, outside |
-| ss | low | 0 | 1.0496 | 1.1412, outside |
-| ss | typical | 3 | 0.9790 | 1.0216 |
-| ss | high | 6 | 0.9334 | 1.0285 |
-| ff | low | 0 | 0.9253 | 0.9953 |
-| ff | typical | 4 | 0.9485 | 1.0015 |
-| ff | high | 7 | 0.9246 | 1.0398 |
-| sf | low | 0 | 0.9780 | 1.0578 |
-| sf | typical | 4 | 0.9976 | 1.0569 |
-| sf | high | 7 | 0.9614 | 1.0832, outside |
-| fs | low | 0 | 0.9926 | 1.0756 |
-| fs | typical | 3 | 0.9275 | 0.9642 |
-| fs | high | 6 | 0.8889 | 0.9808, outside |
+| tt | low | 0 | 0.9929 | 1.0732 |
+| tt | typical | 4 | 1.0099 | 1.0672 |
+| tt | high | 7 | 0.9711 | 1.0975, outside |
+| ss | low | 0 | 1.0497 | 1.1484, outside |
+| ss | typical | 3 | 0.9841 | 1.0290 |
+| ss | high | 6 | 0.9387 | 1.0358 |
+| ff | low | 0 | 0.9324 | 1.0028 |
+| ff | typical | 4 | 0.9550 | 1.0091 |
+| ff | high | 7 | 0.9300 | 1.0474 |
+| sf | low | 0 | 0.9851 | 1.0656 |
+| sf | typical | 4 | 1.0040 | 1.0653 |
+| sf | high | 7 | 0.9668 | 1.0917, outside |
+| fs | low | 0 | 0.9990 | 1.0825, outside |
+| fs | typical | 4 | 1.0105 | 1.0701 |
+| fs | high | 7 | 0.9657 | 1.1041, outside |
 
-Four pairs miss. ss with res and cap low is 10.4% high on code 0 at 27 C and 1.8 V, beyond the
-range. tt and sf with res and cap high sit 4.5% and 3.8% high on code 7 and then rise with the
-supply and the cold. fs with res and cap high falls just past the half step onto code 6, 5.0% low,
-and then falls with the heat. The range needs about one more step at the fast end, and the
-supply and temperature drift must shrink by a few percent; both are open in signoff/pending.
+Five pairs miss. ss with res and cap low is high on code 0 at 27 C and 1.8 V, beyond the range.
+tt, sf and fs with res and cap high sit high on code 7, the top of the range, and then rise with
+the supply and the cold. fs with res and cap low misses by 0.2% on code 0. The range needs about
+one more step at the fast end and one at the slow end, and the supply and temperature drift must
+shrink by a few percent. Both are open in signoff/pending.
+
+The sweep of the first landing (schematic with wire-load estimates and the longer resistor) had
+four misses, with fs and high res and cap low on code 6 rather than high on code 7.
