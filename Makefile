@@ -8,7 +8,7 @@ NO_USE := sky130_fd_sc_hd__lpflow_*
 all: seq caps layout
 
 # SEQUENCER AS STANDARD CELLS
-seq: build/seq/gurbq_seq.spice
+seq: build/seq/gurbq_seq.spice build/seq/cosim/seq_cosim.so
 
 build/seq/gurbq_seq.json: rtl/gurbq_seq.sv
 	mkdir -p build/seq
@@ -20,6 +20,12 @@ build/seq/gurbq_seq.json: rtl/gurbq_seq.sv
 build/seq/gurbq_seq.spice: build/seq/gurbq_seq.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice --top gurbq_seq \
 	  --ports "CLK RST_N EN BIAS_OK RUN READY" --output $@
+
+# SEQUENCER AS RTL FOR D_COSIM, built by ngspice's Verilator script
+build/seq/cosim/seq_cosim.so: bench/seq_cosim.v rtl/gurbq_seq.sv
+	rm -rf build/seq/cosim && mkdir -p build/seq/cosim
+	cd build/seq/cosim && ngspice vlnggen -- --top-module seq_cosim $(abspath $^) > vlnggen.log
+	test -f $@
 
 # CAPACITOR ARRAY NETLIST
 caps: spice/gurbq_caps.spice

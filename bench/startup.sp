@@ -1,5 +1,5 @@
 gurbq bias start-up from power-down, and READY on a rising supply
-.include build/seq/gurbq_seq.spice
+.include bench/seq_rtl.inc
 .include spice/gurbq_core.spice
 .include spice/gurbq_top.spice
 .include bench/search_copy.inc
@@ -37,7 +37,7 @@ XBIAS vdda_bias 0 ib1 ib2 pd pd_b th0 th1 th2 th3 th4 th5 th6 bias_ok_a gurbq_bi
 XCORE vdda 0 vin vout vx ib1 ib2 pd pd_b gurbq_core
 XCLAMP vx vout vcm clamp clamp_b vdda 0 gurbq_clamp
 XADC vout 0 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-XSEQ clk rst_n en bias_ok run ready vccd 0 gurbq_seq
+XSEQ clk rst_n en bias_ok run ready vccd 0 gurbq_seq_rtl
 
 * INPUT AT VCM
 VSIG vin_src 0 {vdd/2}

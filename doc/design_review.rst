@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design by reading and hand calculation against the requirements and the
-kit's models. A second reading of the plan added cases S1 to S4. Each line gives the failing case, its
+kit's models. A second reading of the plan added cases S1 to S4, and a reading of the netlists of
+the first design added N1 to N4. Each line gives the failing case, its
 severity, the fix taken into the design, and the run that covers it. No limit was eased.
 
 .. list-table::
@@ -67,8 +68,9 @@ severity, the fix taken into the design, and the run that covers it. No limit wa
    * - R9
      - The capacitor array does not fit the planned 70 µm square.
      - medium
-     - Core planned at about 130 by 110 µm.
-     - core layout (not drawn yet, listed in signoff/pending)
+     - Core planned at about 130 by 110 µm. As drawn it is 142.5 by 101 µm, with a 9 by 9 array
+       because eleven C2 units need an odd array to share the centre with C1.
+     - signoff/core.toml: DRC and LVS of the drawn core
    * - S1
      - BIAS_OK can stay low at −40 C and 1.98 V with high resistance, where a long PMOS pull-up is
        strongest and the multiplier current weakest, so the macro never wakes.
@@ -101,6 +103,45 @@ severity, the fix taken into the design, and the run that covers it. No limit wa
    * - S4
      - The cutoff row could pass on the schematic while the extracted core misses.
      - medium
-     - The core gets a configuration of kind analog with DRC, LVS and the extracted cutoff when it
-       is drawn.
-     - core layout (not drawn yet, listed in signoff/pending)
+     - The core has a configuration of kind analog with DRC, LVS and a row of its own, and every
+       row of the macro that simulates the core runs on its extracted netlist, the trim search
+       included.
+     - signoff/core.toml, and every row of signoff/gurbq.toml on the extracted core
+   * - N1
+     - The trim search aimed at 1.000 MHz. The cutoff of a code falls more over temperature and
+       supply than it rises, so the chosen code sat at the low edge of its window, and a shift of
+       0.3% at 27 C would have tipped tt onto code 3, which falls below 0.92 MHz at 125 C and
+       1.62 V.
+     - high
+     - The search aims at 1.012 MHz, the 27 C cutoff that centres the measured windows, and the
+       bias resistor was shortened by 1.1% so that the locked corners sit away from the code
+       boundaries (doc/notes/trim_target.md). The ac bench prints the cutoff's deviation from
+       1 MHz.
+     - ac bench, rows cutoff and cutoff_centring (at least 1% inside the limits) on the extracted
+       core; tests/cases/trim_search_target.sp
+   * - N2
+     - The cross-coupled level shifters held their last state with the supply on their input side
+       absent. BIAS_OK, and so READY, stayed high with VDDA gone, and the macro stayed awake with
+       its clamps open with VCCD gone.
+     - high
+     - A supply-present qualifier on each side: without VDDA, BIAS_OK reads low, and without VCCD,
+       PD is high, the clamps are on and the trim lines rest at code 0
+       (doc/notes/supply_loss_shifters.md).
+     - supply_loss bench and its rows
+   * - N3
+     - ready_after_supply compares READY with VDDA at 98% of its final value, which no on-chip
+       detector can know.
+     - medium
+     - The row stays, with its miss and analysis in signoff/pending. Three rows state what READY
+       promises: VOUT within 2 mV of its settled value while READY is high, on VDDA ramps of 20
+       and 100 µs and on a VDDA dip. READY is now gated by BIAS_OK ahead of the synchronizer.
+       All three still miss, because BIAS_OK holds down to 0.5 to 1.4 V of VDDA while the output
+       needs 1.4 to 1.7 V (doc/notes/ready_on_supply_events.md).
+     - benches ready_ramp20, ready_ramp100 and ready_dip, rows ready_hold_ramp20,
+       ready_hold_ramp100 and ready_hold_dip, not met and listed in signoff/pending
+   * - N4
+     - The startup bench ran code 4 at every corner and accepted any final current.
+     - medium
+     - The bench runs the corner's trim search first and compares the current that the start-up
+       reaches with the operating point found with EN high.
+     - startup bench, rows startup and startup_current at every corner

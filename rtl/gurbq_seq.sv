@@ -59,18 +59,19 @@ module gurbq_seq #(
 
   state_t           state;
   logic [WIDTH-1:0] count;
+  logic             settled;
 
   always_ff @(posedge clk_gated or negedge reset_n)
     if (!reset_n) begin
-      state <= WAIT;
-      count <= '0;
-      RUN   <= 1'b0;
-      READY <= 1'b0;
+      state   <= WAIT;
+      count   <= '0;
+      RUN     <= 1'b0;
+      settled <= 1'b0;
     end else if (!awake) begin
-      state <= WAIT;
-      count <= '0;
-      RUN   <= 1'b0;
-      READY <= 1'b0;
+      state   <= WAIT;
+      count   <= '0;
+      RUN     <= 1'b0;
+      settled <= 1'b0;
     end else begin
       unique case (state)
         WAIT: begin
@@ -87,13 +88,18 @@ module gurbq_seq #(
           end
         SETTLE:
           if (count == WIDTH'(T_SETTLE - 1)) begin
-            state <= DONE;
-            READY <= 1'b1;
+            state   <= DONE;
+            settled <= 1'b1;
           end else begin
             count <= count + 1'b1;
           end
         DONE: ;
       endcase
     end
+
+  // READY
+  // BIAS_OK gates READY directly, ahead of its synchronizer, because the output can leave its
+  // band within the two clocks that the synchronizer takes after a supply dip.
+  assign READY = settled & BIAS_OK;
 
 endmodule

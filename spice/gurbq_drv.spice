@@ -41,6 +41,19 @@ XMTRIM2_SHIFT_N2 trim2_vdda trim2_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 
 XMTRIM2_SHIFT_P1 trim2_vdda_n trim2_vdda VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTRIM2_SHIFT_P2 trim2_vdda trim2_vdda_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* VCCD PRESENT
+* A shifter holds its last state once its input supply is gone, or rests halfway and feeds the
+* decode a crowbar current, so an inverter on VDDA that watches VCCD pulls every shifter low
+* without it. Both supplies up leave its PMOS at most 0.36 V of gate, below threshold, so it
+* draws only leakage.
+XMVCCD_LOST_N vccd_lost VCCD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMVCCD_LOST_P vccd_lost VCCD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEN_LOST en_vdda vccd_lost VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as strong as the shifter input
+XMRUN_LOST run_vdda vccd_lost VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTRIM0_LOST trim0_vdda vccd_lost VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTRIM1_LOST trim1_vdda vccd_lost VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTRIM2_LOST trim2_vdda vccd_lost VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * POWER DOWN
 XMPD_N PD en_vdda VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPD_P PD en_vdda VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -106,6 +119,13 @@ XMBIAS_OK_SHIFT_N1 bias_ok_vccd_n BIAS_OK_A VSSA VSSA sky130_fd_pr__nfet_01v8 w=
 XMBIAS_OK_SHIFT_N2 bias_ok_vccd bias_ok_a_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBIAS_OK_SHIFT_P1 bias_ok_vccd_n bias_ok_vccd VCCD VCCD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMBIAS_OK_SHIFT_P2 bias_ok_vccd bias_ok_vccd_n VCCD VCCD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* VDDA PRESENT
+XMVDDA_LOST_N vdda_lost VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMVDDA_LOST_P vdda_lost VDDA VCCD VCCD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBIAS_OK_LOST bias_ok_vccd vdda_lost VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* BIAS GOOD OUTPUT
 XMBIAS_OK_N BIAS_OK bias_ok_vccd_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBIAS_OK_P BIAS_OK bias_ok_vccd_n VCCD VCCD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends gurbq_drv

@@ -1,0 +1,17 @@
+hold measure, VOUT at 0 V
+* expect hold_error_mv 1000 0
+VOUT vout 0 PWL(0 0)
+VREADY ready 0 PWL(0 0 3u 0 3.005u 1.8)
+VDDA vdda 0 PWL(0 0 1u 1.8)
+VCCD vccd 0 1.8
+R1 vout 0 1k
+R2 ready 0 1k
+R3 vdda 0 1k
+.control
+tran 5n 10u 0 5n
+linearize vout vdda vccd ready
+let hold_dip = 0
+.include bench/measure/hold.inc
+print hold_error_mv hold_vdda_at_ready_v
+.endc
+.end

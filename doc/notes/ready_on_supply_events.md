@@ -1,0 +1,68 @@
+# READY on supply ramps and dips
+
+READY promises that VOUT is within 2 mV of its settled value for as long as READY is high. Three
+benches hold it to that, each with EN high, VIN at VCM + 200 mV, and VCM and VIN from references
+that do not follow VDDA (bench/ready_events.inc):
+
+- ready_ramp20: VDDA from 0 V to the corner's supply in 20 µs,
+- ready_ramp100: the same in 100 µs,
+- ready_dip: VDDA from the corner's supply to 0 V in 1 µs and back in 10 µs, with VCCD held.
+
+Each prints hold_error_mv (bench/measure/hold.inc), the largest |VOUT − settled value| while READY
+is high, and hold_vdda_at_ready_v, the lowest VDDA seen with READY high. The sequencer runs as its
+RTL through d_cosim there (bench/seq_rtl.inc): the supply is what moves, VCCD is held, and the
+standard-cell netlist made a 100 µs run take over half an hour.
+
+## What we measured
+
+With the drivers' supply qualifiers in place and READY gated by BIAS_OK (below), `signoff sim
+signoff/gurbq.toml BENCH --corner C` on the extracted core gives:
+
+| Corner | ready_ramp20 | ready_ramp100 | ready_dip | Lowest VDDA with READY high (20 µs, 100 µs, dip) |
+|---|---|---|---|---|
+| tt | 111.9 mV | 507.4 mV | 114.8 mV | 1.29 V, 0.99 V, 0.67 V |
+| ss_cold | 16.6 mV | 390.4 mV | 70.4 mV | 1.39 V, 1.12 V, 0.53 V |
+| ff_hot | 265.6 mV | 451.6 mV | 150.9 mV | 1.17 V, 0.90 V, 0.75 V |
+
+On both ramps READY rises long before the output can hold its final value, and in the dip READY
+stays high while the output falls with VDDA.
+
+## Cause
+
+BIAS_OK reports that the bias runs at about a fifth of its current. On a rising supply that happens
+near 0.9 to 1.4 V, and on a falling supply BIAS_OK stays high down to 0.53 to 0.75 V (last column
+above). The output needs far more than that. A DC sweep of VDDA with the macro awake, a scratch
+deck that was not kept, gives the supply at which VOUT is 2 mV away from its value at the corner's
+own supply:
+
+| Corner | VCM | VDDA for 2 mV |
+|---|---|---|
+| tt | 0.90 V | 1.50 V |
+| ss_cold | 0.81 V | 1.39 V |
+| ff_hot | 0.99 V | 1.69 V |
+
+The limit is the OTAs' headroom above an output at VCM + 200 mV (PMOS mirrors and input pair
+drains), so it moves with VCM. At ff_hot VOUT still moves 4.2 mV between 1.62 and 1.98 V of VDDA.
+
+## What gurbq_drv can and cannot do
+
+- The sequencer now gates READY with BIAS_OK directly, ahead of the two-flop synchronizer, so
+  READY falls within a gate delay of BIAS_OK instead of two to three clocks later. This cannot
+  help while BIAS_OK itself stays high.
+- A supply-good detector on VDDA alone cannot close the ramps. Its threshold would have to lie
+  between 1.50 V and a little below 1.62 V at tt, above 1.39 V at ss_cold and above 1.69 V at ff_hot, while
+  staying below 1.62 V at every corner, or the macro never wakes at the lowest supply. ff_hot's
+  requirement is above that bound, and a threshold built from device thresholds moves the wrong
+  way with process and temperature.
+
+A detector that compares VDDA with VCM plus the mirrors' headroom, and an OTA whose output moves
+less with VDDA at ff_hot, both lie outside gurbq_drv. The window is narrow: with VCM at half the
+supply, the trip point of VDDA − VCM must lie above about 0.70 V (ff_hot's headroom) and below
+0.81 V (a 1.62 V part), so the detector has to track the mirrors' own headroom rather than a
+device threshold. Until it is built, the rows ready_hold_ramp20, ready_hold_ramp100 and
+ready_hold_dip stay open in signoff/pending.
+
+## Attempts
+
+1. READY gated by BIAS_OK ahead of the synchronizer: READY now falls with BIAS_OK, but BIAS_OK
+   itself stays high down to 0.5 to 0.75 V of VDDA in the dip (figures above).
