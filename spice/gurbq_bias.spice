@@ -24,7 +24,7 @@ XMR rbot PD_B VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 
 * START-UP
 * The injector runs while the bias-good node is high, so it stops once the copy
 * current beats the pull-up. PD_B cuts it off in sleep.
-XMS1 pg okn sx VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS1 pg okn sx VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so that the gate line does not overshoot; settles code 7 at ff, 125 C, high res and cap within 1 us
 XMS2 sx PD_B VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * POWER-DOWN

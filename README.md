@@ -55,15 +55,18 @@ Rows that are not met, and parts not built yet, are listed with their reasons in
 ## Sign-off
 
 The project is judged by `signoff`, a tool that this project needs on the machine (it is not part of
-the repository). It runs the benches in bench/ at every corner, with fixed-seed mismatch where a row
-asks for it, and holds each figure to the locked limits in signoff/gurbq.limits.toml. Only a last line
+the repository). signoff/core.toml judges the drawn core: DRC, LVS and its peaking on the extracted
+netlist. signoff/gurbq.toml runs the benches in bench/ at every corner on the whole macro, with the
+core extracted and the other blocks as schematics, with fixed-seed mismatch where a row asks for
+it, and holds each figure to the locked limits in signoff/gurbq.limits.toml. Only a last line
 of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in
 signoff/pending.
 
 ## Use
 
-The machine needs ngspice 45, Yosys with read_slang, the SKY130 kit under `$PDK_ROOT`, Python 3,
-make and `signoff`.
+The machine needs ngspice 45 with d_cosim, Yosys with read_slang, Verilator, Icarus, Magic,
+Netgen, KLayout with its Python module, the SKY130 kit under `$PDK_ROOT`, Python 3, make, a C++
+compiler and `signoff`.
 
 ```
 make function      # builds the sequencer netlist and runs the whole macro at typical
@@ -72,9 +75,20 @@ bash .ci/run       # builds everything, runs the tests and the whole sign-off, p
 
 `make test` runs the tests alone: known-answer cases for the measurement fragments in bench/measure/
 and bench/trim_search.inc and for the sweep's reading of its runs, and a check that every MOSFET
-geometry in spice/ has a valid model at −40 and 125 C in every process corner. `make crossed` sweeps
-the cutoff over crossed transistor and res/cap corners (about a minute on 8 cores, outside CI; its
-last result is in doc/notes/trim_range.md).
+geometry in spice/ has a valid model at −40 and 125 C in every process corner.
+
+Two targets run outside CI, and their last results are recorded:
+
+```
+make crossed       # the cutoff over crossed transistor and res/cap corners (doc/notes/trim_range.md)
+make crossings     # each block's bench at six crossed corners (doc/notes/crossings.md)
+make plots         # doc/gurbq_core.png from the drawn core
+```
+
+The sequencer runs as its standard-cell netlist in the wake-up, supply and function benches. The
+startup and READY-hold benches clock it for up to 100 µs while the supplies move, and there its RTL
+runs through ngspice's d_cosim with Verilator (bench/seq_rtl.inc), which needs Verilator and a C++
+compiler.
 
 ## Pins
 
@@ -96,9 +110,10 @@ last result is in doc/notes/trim_range.md).
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit for each block; gurbq_caps.spice is written by scripts/gen_caps.py |
+| layout/ | the drawing script of gurbq_core (klayout.db), its OTA and capacitor array, and the plot script |
 | rtl/ | the wake-up sequencer |
 | bench/ | ngspice testbenches, their shared fixtures, and measurement fragments in bench/measure/ |
 | scripts/ | the capacitor netlist generator, the standard-cell netlist writer, the crossed-corner sweep and its deck helpers |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the macro's configuration (gurbq.toml), the drawn core's (core.toml), the locked limits and the pending list |
 | doc/ | the design review table and design notes |
-| tests/ | the test runner and its cases |
+| tests/ | the test runner, its cases and the planted faults |

@@ -1,0 +1,48 @@
+# Blocks at the crossed corners
+
+The locked corners pair slow transistors with cold and high res and cap, and fast transistors with
+hot and low res and cap. We ran each block's shortest bench once more at the crossings that the
+specification's ranges allow, with the command of `make crossings` (bench/crossings.toml, extracted core, the other
+blocks as schematics, no mismatch):
+
+| Corner | Process | Supply | Temperature | Res and cap |
+|---|---|---|---|---|
+| ss_cold_lowrc | ss | 1.62 V | −40 C | low |
+| ff_hot_highrc | ff | 1.62 V | 125 C | high |
+| sf_cold, fs_cold | sf, fs | 1.98 V | −40 C | typical |
+| sf_hot, fs_hot | sf, fs | 1.62 V | 125 C | typical |
+
+## Results
+
+| Corner | Code | Bias start (startup, code of the corner) | Final current against the operating point | Bias start at code 4 (bias), BIAS_OK after it | Clamp resistance | OTA gm at VCM − 50 mV, VCM + 210 mV | Tail, pair margin | Wake-up, READY | Sleep current |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_lowrc | 0 | 0.48 µs | 1.000 | 0.62 µs, 0.18 µs | 712 Ω | 1.001, 0.999 | 77 mV, 162 mV | 1.76 µs, 3.03 µs | 0.057 µA |
+| ff_hot_highrc | 7 | 0.98 µs | 1.000 | 0.91 µs, 0.17 µs | 467 Ω | 1.000, 0.993 | 140 mV, 330 mV | 1.77 µs, 3.03 µs | 0.202 µA |
+| sf_cold | 4 | 0.72 µs | 1.000 | 0.74 µs, 0.09 µs | 162 Ω | 0.998, 1.007 | 275 mV, 281 mV | 1.62 µs, 2.93 µs | 0.090 µA |
+| sf_hot | 4 | 0.64 µs | 1.000 | 0.65 µs, 0.19 µs | 455 Ω | 1.000, 0.983 | 145 mV, 131 mV | 1.78 µs, 3.03 µs | 0.102 µA |
+| fs_cold | 4 | 0.72 µs | 1.000 | 0.74 µs, 0.10 µs | 227 Ω | 0.998, 1.007 | 228 mV, 562 mV | 1.62 µs, 2.93 µs | 0.094 µA |
+| fs_hot | 4 | 0.64 µs | 1.000 | 0.65 µs, 0.20 µs | 699 Ω | 1.001, 0.990 | 98 mV, 409 mV | 1.70 µs, 3.03 µs | 0.162 µA |
+
+The gm columns are ratios to gm at VCM. Every block works at every crossing. Every row of the
+specification that these benches carry is met there (startup, wakeup, wakeup_fast, active_current
+and sleep_current), and so is our own row startup_current. The active
+current reaches 38.6 µA at ff_hot_highrc, inside 40 µA. ready_after_supply misses at every crossing
+by −2.3 to −5.9 µs, as at the locked corners, for the reason given in signoff/pending.
+
+## Miss and mend
+
+The first run missed startup at ff_hot_highrc. There the trim search takes code 7, which puts all
+seven trim legs on the PMOS gate line, and the bias took 1.016 µs to come within 5% of its final
+current against 1 µs. A stronger injector (w = 1, l = 0.5) made it slower, 1.046 µs, because the
+gate line overshot and came back. A weaker one settles sooner:
+
+| Injector | ff_hot_highrc | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| w = 0.42, l = 1 (first) | 1.016 µs | 0.747 µs | 0.883 µs | 0.535 µs |
+| w = 1, l = 0.5 | 1.046 µs | 0.763 µs | 0.885 µs | 0.563 µs |
+| w = 0.42, l = 2 | 0.999 µs | 0.743 µs | 0.889 µs | 0.521 µs |
+| w = 0.42, l = 4 (taken) | 0.979 µs | 0.743 µs | 0.903 µs | 0.501 µs |
+
+All figures are startup.t_bias_us from `signoff sim ... startup` at the corner's own code. The
+injector is now w = 0.42, l = 4. It costs 2% at ss_cold and about 0.1 µs of wake-up at the hot
+crossings, and leaves 2% of margin at ff_hot_highrc. The case stays covered by `make crossings`.
