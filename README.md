@@ -24,29 +24,35 @@ clamped at VCM, wakes within a few microseconds of EN, and raises READY once its
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire
-loads), from `signoff run signoff/gurbq.toml` on this commit, at the corner named. The corners are tt
-(1.8 V, 27 C), ss_cold (ss, 1.62 V, −40 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap
-low). Nothing has been drawn or extracted yet.
+Every figure below comes from `signoff run signoff/gurbq.toml` in .ci/run on a clean clone of commit
+f2a0198, at the corner named. gurbq_core (both OTAs and the capacitor array) is drawn and simulated
+from its extracted layout, with wiring capacitance. The bias, clamps and drivers are schematics with
+junction areas. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −40 C, res and cap high) and
+ff_hot (ff, 1.98 V, 125 C, res and cap low). signoff/core.toml passes on the drawn core: DRC clean,
+LVS matched, peaking 0.015 dB at tt.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| cutoff | 0.92 to 1.08 MHz | 1.045 MHz (trim code 4); 0.925 to 1.060 MHz over the corners, −40/27/125 C and 1.62/1.98 V | tt; ss_cold code 6, ff_hot code 0 |
-| passband_gain | ±0.5 dB | −0.046 dB | tt (−0.045 ss_cold, −0.046 ff_hot) |
-| peaking | at most 1 dB | 0.014 dB | tt (0.026 ff_hot) |
-| thd | at most −40 dBc | −74.7 dBc | tt (−74.0 ss_cold, −75.3 ff_hot) |
-| offset | ±20 mV at 3σ | mean −1.7 mV, σ 4.7 mV (30 samples) | tt |
-| noise (stretch) | below 300 µVrms | 144 µVrms, an estimate from .noise | tt (120 ss_cold, 177 ff_hot) |
-| wakeup | at most 5 µs | 1.58 µs | tt (1.64 ss_cold, 1.64 ff_hot) |
-| wakeup_fast (stretch) | at most 2 µs | 1.64 µs at worst | every corner |
-| active_current | at most 40 µA | 29.3 µA, VDDA and VCCD | tt |
+| cutoff | 0.92 to 1.08 MHz | 1.010 to 1.067 MHz (code 4), 0.939 to 1.036 MHz (code 6), 0.932 to 1.003 MHz (code 0), over −40/27/125 C and 1.62/1.98 V | tt, ss_cold, ff_hot |
+| cutoff margin (project row cutoff_centring) | at least 1% inside the limits | 1.3% (tt), 1.9% (ss_cold), 1.2% (ff_hot) | every corner |
+| passband_gain | ±0.5 dB | −0.046 dB | tt (−0.045 ss_cold, −0.047 ff_hot) |
+| peaking | at most 1 dB | 0.019 dB | tt (0.012 ss_cold, 0.034 ff_hot) |
+| thd | at most −40 dBc | −74.8 dBc | tt (−74.2 ss_cold, −75.5 ff_hot) |
+| offset | ±20 mV at 3σ | mean ± 3σ −10.8 to 11.6 mV (30 samples) | tt |
+| noise (stretch) | below 300 µVrms | 143 µVrms, an estimate from .noise | tt (120 ss_cold, 176 ff_hot) |
+| wakeup | at most 5 µs | 1.69 µs | tt (1.75 ss_cold, 1.64 ff_hot) |
+| wakeup_fast (stretch) | at most 2 µs | 1.75 µs at worst | every corner |
+| active_current | at most 40 µA | 29.9 µA, VDDA and VCCD | tt |
 | sleep_current | at most 1 µA | 0.42 µA, VDDA and VCCD | ff_hot |
 | function_typical | at least 20 dB | 26.7 dB | tt |
 | function_corners | at least 20 dB | 27.4 dB, 28.1 dB | ss_cold, ff_hot |
-| stability | at least 45° | 64.2° (two-integrator loop; follower 86.4°) | tt (63.8° ff_hot) |
-| startup | at most 1 µs | 0.76 µs | tt (0.83 ss_cold, 0.71 ff_hot) |
-| cutoff_mismatch (project) | mean ± 3σ within 0.92 to 1.08 MHz | mean 1.040 MHz, σ 4.1%, mean ± 3σ 0.911 to 1.169 MHz (30 samples, code 4 of the nominal die) | tt, not met |
-| ready_after_supply (project) | at least 0 µs | −5.3 µs, READY rises early on a supply ramp | tt, not met |
+| stability | at least 45° | 64.3° | tt (64.6° ss_cold, 64.0° ff_hot) |
+| startup | at most 1 µs | 0.74 µs | tt (0.90 ss_cold, 0.50 ff_hot) |
+| startup_current (project) | 0.8 to 1.2 | 1.000 | every corner |
+| supply-loss rows (project) | BIAS_OK low without VDDA, asleep without VCCD | BIAS_OK below 0.1 µV, VDDA current at most 0.017 µA without VCCD, drivers 1.9 nA at split supplies | every corner |
+| cutoff_mismatch (project) | mean ± 3σ within 0.92 to 1.08 MHz | mean 1.059 MHz, σ 3.2%, mean ± 3σ 0.958 to 1.160 MHz (30 samples, code 4 of the nominal die) | tt, not met |
+| ready_after_supply (project) | at least 0 µs | −5.1 µs, READY rises before VDDA is at 98% | tt (−2.3 ss_cold, −7.6 ff_hot), not met |
+| ready_hold_ramp20, _ramp100, _dip (project) | at most 2 mV while READY is high | 89.6, 500.3 and 114.8 mV | tt, not met at any corner |
 | model_agreement, logic, flow | | not built yet | |
 
 Rows that are not met, and parts not built yet, are listed with their reasons in

@@ -12,6 +12,9 @@ cutoff of each die away from that corner's value, and the trim can't take it out
   mismatch switch off inside it. Every sample then runs code 4, and the cutoff spreads from 0.965 to
   1.152 MHz, mean 1.040 MHz, σ 4.1%; mean ± 3σ is 0.911 to 1.169 MHz, against 0.92 to 1.08 MHz.
 - The same with `--corner ss_cold`: code 6, σ 5.3%, mean ± 3σ 0.837 to 1.154 MHz.
+- `signoff run signoff/gurbq.toml` with the core drawn and extracted, the bias resistor moved and
+  the weaker start-up injector, 30 fixed seeds at tt, code 4: 1.002 to 1.126 MHz, mean 1.059 MHz,
+  σ 3.2%, mean ± 3σ 0.958 to 1.160 MHz.
 - Scratch decks outside the repository, copied from the runs above, with the kit's mismatch switch
   set to 0 inside every block but one (or every device group but one), 30 seeds, code 4, 27 C, 1.8 V,
   tt. σ of the cutoff from each part alone:

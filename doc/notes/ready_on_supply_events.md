@@ -15,14 +15,14 @@ standard-cell netlist made a 100 µs run take over half an hour.
 
 ## What we measured
 
-With the drivers' supply qualifiers in place and READY gated by BIAS_OK (below), `signoff sim
-signoff/gurbq.toml BENCH --corner C` on the extracted core gives:
+With the drivers' supply qualifiers in place and READY gated by BIAS_OK (below), `signoff run
+signoff/gurbq.toml` on the extracted core gives:
 
 | Corner | ready_ramp20 | ready_ramp100 | ready_dip | Lowest VDDA with READY high (20 µs, 100 µs, dip) |
 |---|---|---|---|---|
-| tt | 111.9 mV | 507.4 mV | 114.8 mV | 1.29 V, 0.99 V, 0.67 V |
-| ss_cold | 16.6 mV | 390.4 mV | 70.4 mV | 1.39 V, 1.12 V, 0.53 V |
-| ff_hot | 265.6 mV | 451.6 mV | 150.9 mV | 1.17 V, 0.90 V, 0.75 V |
+| tt | 89.6 mV | 500.3 mV | 114.8 mV | 1.31 V, 0.99 V, 0.67 V |
+| ss_cold | 6.0 mV | 374.0 mV | 70.4 mV | 1.40 V, 1.13 V, 0.53 V |
+| ff_hot | 231.5 mV | 452.1 mV | 150.9 mV | 1.19 V, 0.90 V, 0.75 V |
 
 On both ramps READY rises long before the output can hold its final value, and in the dip READY
 stays high while the output falls with VDDA.
