@@ -3,7 +3,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 NO_USE := sky130_fd_sc_hd__lpflow_*
 
-.PHONY: all seq caps layout plots function test crossed crossings signoff check clean
+.PHONY: all seq caps layout plots function flow test crossed crossings signoff check clean
 
 all: seq caps layout
 
@@ -39,10 +39,20 @@ layout: build/gds/gurbq_core.gds
 build/gds/gurbq_core.gds: layout/gurbq_core.py layout/ota.py layout/caps.py layout/layers.py
 	$(PYTHON) layout/gurbq_core.py $@
 
-plots: doc/gurbq_core.png
+plots: doc/gurbq_core.png doc/response.png
+
+# DATASHEET CURVES, about ten minutes on 8 cores
+doc/response.png: build/gds/gurbq_core.gds scripts/datasheet_plots.py
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	signoff extract signoff/core.toml gurbq_core
+	$(PYTHON) scripts/datasheet_plots.py
 
 doc/gurbq_core.png: build/gds/gurbq_core.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@
+
+# SEQUENCER THROUGH THE OPENROAD FLOW
+flow:
+	signoff sim signoff/gurbq.toml flow --corner tt
 
 # MAIN JOB AND TESTS
 function: all
@@ -50,6 +60,7 @@ function: all
 
 test: all
 	$(PYTHON) tests/run.py
+	$(PYTHON) flow/test_read_reports.py
 
 # SWEEP OUTSIDE CI: the cutoff over crossed transistor and res/cap corners, recorded in doc/notes/trim_range.md
 crossed: all

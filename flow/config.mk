@@ -1,0 +1,37 @@
+export DESIGN_NAME = gurbq_seq
+export PLATFORM = sky130hd
+
+export FLOW_SOURCE := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+export PROJECT_ROOT := $(abspath $(FLOW_SOURCE)..)
+
+# SYNTHESIS
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/gurbq_seq.sv
+export VERILOG_DEFINES = -D GURBQ_KIT_CELLS
+export SDC_FILE = $(FLOW_SOURCE)gurbq_seq.sdc
+
+# CORNERS
+KIT_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# FLOORPLAN
+export DIE_AREA = 0 0 60 60
+export CORE_AREA = 5.52 5.44 54.28 54.4
+export PLACE_DENSITY = 0.5
+
+# REPAIR
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# TIE CELL PADDING
+export PRE_DETAIL_PLACE_TCL = $(FLOW_SOURCE)padding.tcl
+export PRE_CTS_TCL = $(FLOW_SOURCE)padding.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_SOURCE)padding.tcl
+export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(FLOW_SOURCE)padding.tcl
+
+# ITERATION LIMITS
+export DETAILED_ROUTE_END_ITERATION = 20
+export MAX_REPAIR_ANTENNAS_ITER_GRT = 3
+export MAX_REPAIR_ANTENNAS_ITER_DRT = 3
