@@ -3,9 +3,9 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 NO_USE := sky130_fd_sc_hd__lpflow_*
 
-.PHONY: all seq caps layout plots function flow test crossed crossings signoff check clean
+.PHONY: all seq caps layout model model-wakeup plots function flow test crossed crossings signoff check clean
 
-all: seq caps layout
+all: seq caps layout model
 
 # SEQUENCER AS STANDARD CELLS
 seq: build/seq/gurbq_seq.spice build/seq/cosim/seq_cosim.so
@@ -32,6 +32,18 @@ caps: spice/gurbq_caps.spice
 
 spice/gurbq_caps.spice: scripts/gen_caps.py
 	$(PYTHON) $< $@
+
+# REAL-NUMBER MODEL
+model: build/model/gurbq_model.vvp
+
+build/model/gurbq_model.vvp: model/gurbq_model.sv rtl/gurbq_seq.sv
+	mkdir -p build/model
+	iverilog -g2012 -s gurbq_model -o $@ $^
+
+# WAKE-UP OF THE MODEL OVER THE TRIM CODES, OUTSIDE CI: recorded in doc/notes/model_records.md
+model-wakeup: model
+	signoff sim signoff/gurbq.toml model --corner tt --out build/model_wakeup/sim
+	$(PYTHON) scripts/model_wakeup.py build/model_wakeup/sim/spec/model/tt
 
 # DRAWN CORE
 layout: build/gds/gurbq_core.gds
@@ -61,6 +73,7 @@ function: all
 test: all
 	$(PYTHON) tests/run.py
 	$(PYTHON) flow/test_read_reports.py
+	$(PYTHON) tests/model_cases.py
 
 # SWEEP OUTSIDE CI: the cutoff over crossed transistor and res/cap corners, recorded in doc/notes/trim_range.md
 crossed: all

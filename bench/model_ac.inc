@@ -1,0 +1,19 @@
+* CUTOFF ON TRANSISTORS
+* As the ac bench: the code is found on the search copy at 27 C and 1.8 V, and the cutoff is
+* taken at the corner.
+.include bench/awake.inc
+.include bench/search_copy.inc
+
+VSIG vin_src 0 DC {vdda_run/2} AC 1
+RIN vin_src vin 1k
+
+.control
+save vout search_vout
+set search_node = search_vout
+.include bench/trim_search.inc
+
+ac dec 100 1e3 20e6
+let response_db = vdb(vout)
+.include bench/measure/cutoff.inc
+print response_3db_hz
+.endc

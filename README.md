@@ -53,7 +53,9 @@ LVS matched, peaking 0.015 dB at tt.
 | cutoff_mismatch (project) | mean ± 3σ within 0.92 to 1.08 MHz | mean 1.059 MHz, σ 3.2%, mean ± 3σ 0.958 to 1.160 MHz (30 samples, code 4 of the nominal die) | tt, not met |
 | ready_after_supply (project) | at least 0 µs | −5.1 µs, READY rises before VDDA is at 98% | tt (−2.3 ss_cold, −7.6 ff_hot), not met |
 | ready_hold_ramp20, _ramp100, _dip (project) | at most 2 mV while READY is high | 89.6, 500.3 and 114.8 mV | tt, not met at any corner |
-| model_agreement, logic, flow | | not built yet | |
+| model_agreement | within ±3% | −0.48%, −0.42%, −0.51% (model bench) | tt, ss_cold, ff_hot |
+| logic_bench, logic_reset | no failures, no unknown output | 0 and 0 (Icarus) | once |
+| flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 ns, no violation | 96.19 ns, 0.155 ns, 0 (routed sequencer, slow and fast corners, 5% derate) | once |
 
 Rows that are not met, and parts not built yet, are listed with their reasons in
 [signoff/pending](signoff/pending).
@@ -81,14 +83,17 @@ bash .ci/run       # builds everything, runs the tests and the whole sign-off, p
 
 `make test` runs the tests alone: known-answer cases for the measurement fragments in bench/measure/
 and bench/trim_search.inc and for the sweep's reading of its runs, and a check that every MOSFET
-geometry in spice/ has a valid model at −40 and 125 C in every process corner.
+geometry in spice/ has a valid model at −40 and 125 C in every process corner. flow/test_read_reports.py
+holds the flow's report reader to typed-in reports, and tests/model_cases.py holds the model
+bench's cutoff search to an ideal Butterworth of known cutoff.
 
 Two targets run outside CI, and their last results are recorded:
 
 ```
 make crossed       # the cutoff over crossed transistor and res/cap corners (doc/notes/trim_range.md)
 make crossings     # each block's bench at six crossed corners (doc/notes/crossings.md)
-make plots         # doc/gurbq_core.png from the drawn core
+make plots         # doc/gurbq_core.png and the datasheet's curves
+make model-wakeup  # the model's wake-up over every trim code (doc/notes/model_records.md)
 ```
 
 The sequencer runs as its standard-cell netlist in the wake-up, supply and function benches. The
@@ -118,8 +123,10 @@ compiler.
 | spice/ | one hand-written subcircuit for each block; gurbq_caps.spice is written by scripts/gen_caps.py |
 | layout/ | the drawing script of gurbq_core (klayout.db), its OTA and capacitor array, and the plot script |
 | rtl/ | the wake-up sequencer |
+| model/ | the real-number model of the macro for chip simulations |
+| flow/ | the OpenROAD flow configuration of the sequencer and its one script |
 | bench/ | ngspice testbenches, their shared fixtures, and measurement fragments in bench/measure/ |
 | scripts/ | the capacitor netlist generator, the standard-cell netlist writer, the crossed-corner sweep and its deck helpers |
 | signoff/ | the macro's configuration (gurbq.toml), the drawn core's (core.toml), the locked limits and the pending list |
-| doc/ | the design review table and design notes |
+| doc/ | the datasheet, the design review table, design notes and the datasheet's plots |
 | tests/ | the test runner, its cases and the planted faults |
