@@ -33,7 +33,8 @@ VTRIM2 trim2 0 {vccd*floor(code/4)}
 * The bias has a supply of its own here, so that its current, outputs included, can be read.
 XDRV vdda vccd 0 en run trim0 trim1 trim2 bias_ok_a bias_ok pd pd_b clamp clamp_b
 + th0 th1 th2 th3 th4 th5 th6 gurbq_drv
-XBIAS vdda_bias 0 ib1 ib2 pd pd_b th0 th1 th2 th3 th4 th5 th6 bias_ok_a gurbq_bias
+XBIAS vdda_bias 0 ib1 ib2 pd pd_b th0 th1 th2 th3 th4 th5 th6 bias_ok_raw gurbq_bias
+XGOOD vdda 0 vcm pd_b bias_ok_raw bias_ok_a gurbq_good
 XCORE vdda 0 vin vout vx ib1 ib2 pd pd_b gurbq_core
 XCLAMP vx vout vcm clamp clamp_b vdda 0 gurbq_clamp
 XADC vout 0 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65

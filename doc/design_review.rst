@@ -130,15 +130,15 @@ severity, the fix taken into the design, and the run that covers it. No limit wa
      - supply_loss bench and its rows
    * - N3
      - ready_after_supply compares READY with VDDA at 98% of its final value, which no on-chip
-       detector can know.
+       detector of VDDA alone can know.
      - medium
-     - The row stays, with its miss and analysis in signoff/pending. Three rows state what READY
-       promises: VOUT within 2 mV of its settled value while READY is high, on VDDA ramps of 20
-       and 100 µs and on a VDDA dip. READY is now gated by BIAS_OK ahead of the synchronizer.
-       All three still miss, because BIAS_OK holds down to 0.5 to 1.4 V of VDDA while the output
-       needs 1.4 to 1.7 V (doc/notes/ready_on_supply_events.md).
-     - benches ready_ramp20, ready_ramp100 and ready_dip, rows ready_hold_ramp20,
-       ready_hold_ramp100 and ready_hold_dip, not met and listed in signoff/pending
+     - Three rows state what READY promises: VOUT within 2 mV of its settled value while READY is
+       high, on VDDA ramps of 20 and 100 µs and on a VDDA dip. gurbq_good compares VDDA with VCM
+       and gates BIAS_OK at VDDA = 1.9 VCM, a ratio that holds at every corner, and READY is gated
+       by BIAS_OK ahead of the synchronizer. All three rows and ready_after_supply are now met
+       (doc/notes/ready_on_supply_events.md, three attempts).
+     - benches ready_ramp20, ready_ramp100, ready_dip and startup, rows ready_hold_ramp20,
+       ready_hold_ramp100, ready_hold_dip and ready_after_supply
    * - N4
      - The startup bench ran code 4 at every corner and accepted any final current.
      - medium

@@ -23,6 +23,7 @@ module gurbq_model #(
   parameter real GM_STEP        = 1.10,
   parameter real T_BIAS         = 0.14e-6, // s from EN to BIAS_OK
   parameter real BIAS_LEVEL     = 1.1,     // V of VDDA
+  parameter real GOOD_RATIO     = 1.9,     // VDDA against VCM, the supply-good trip
 
   parameter real STEP = 0.1e-9      // s, forward Euler
 ) (
@@ -69,7 +70,7 @@ module gurbq_model #(
   always #(STEP * 1e9) begin
     // BIAS
     // An unknown trim code keeps BIAS_OK low, so the macro never reports ready.
-    if (EN === 1'b1 && VDDA >= BIAS_LEVEL && !$isunknown(TRIM))
+    if (EN === 1'b1 && VDDA >= BIAS_LEVEL && VDDA >= GOOD_RATIO * VCM && !$isunknown(TRIM))
       bias_time = bias_time + STEP;
     else
       bias_time = 0.0;

@@ -16,7 +16,7 @@ from decks import PROCESSES, ROOT, inline, model_header, ngspice
 
 RESCAPS = ("low", "typical", "high")
 POINTS = [(temp, vdd) for temp in (-40, 27, 125) for vdd in (1.62, 1.98)]
-LEAVES = ("gurbq_bias", "gurbq_clamp", "gurbq_drv")
+LEAVES = ("gurbq_bias", "gurbq_clamp", "gurbq_drv", "gurbq_good")
 CORE = os.path.join(ROOT, "build", "extracted", "gurbq_core.spice")
 FIGURE = re.compile(r"^\s*(trim_code|f3db_mhz)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 

@@ -5,7 +5,10 @@ XDRV VDDA VCCD VSSA EN RUN TRIM0 TRIM1 TRIM2 BIAS_OK_A BIAS_OK PD PD_B CLAMP CLA
 + TH0 TH1 TH2 TH3 TH4 TH5 TH6 gurbq_drv
 
 * BIAS
-XBIAS VDDA VSSA IB1 IB2 PD PD_B TH0 TH1 TH2 TH3 TH4 TH5 TH6 BIAS_OK_A gurbq_bias
+XBIAS VDDA VSSA IB1 IB2 PD PD_B TH0 TH1 TH2 TH3 TH4 TH5 TH6 BIAS_OK_RAW gurbq_bias
+
+* SUPPLY GOOD
+XGOOD VDDA VSSA VCM PD_B BIAS_OK_RAW BIAS_OK_A gurbq_good
 
 * FILTER
 XCORE VDDA VSSA VIN VOUT VX IB1 IB2 PD PD_B gurbq_core

@@ -6,7 +6,8 @@ OTAs form a two-integrator loop on C1 and C2. A constant-gm bias on res_high_po 
 transconductance, and a 3-bit trim removes the process spread of R and C. The reference device runs
 near strong inversion and the input pairs nearer weak inversion, so the cutoff stays flat over
 temperature without a second trim. Between conversions the macro sleeps with both integrator nodes
-clamped at VCM, wakes within a few microseconds of EN, and raises READY once its output is valid.
+clamped at VCM, wakes within a few microseconds of EN, and raises READY once its output is valid. A
+supply-good comparator holds BIAS_OK, and so READY, low while VDDA is below 1.9 VCM.
 
 ```
              VCM ──────────────┬───────────────┐

@@ -25,7 +25,8 @@ pairs, with no second trim.
 
 The cutoff is gm/(2π√(C1·C2)) and Q is √(C2/C1) with C2 half of C1 (the ADC input counts in
 C2), so Q is set by the capacitor ratio and the matching of the two OTAs. The drawn core, both OTAs
-and the MIM array, is 142.5 by 101 µm.
+and the MIM array, is 142.5 by 101 µm. Beside the bias, a supply-good comparator (gurbq_good)
+holds BIAS_OK low while VDDA is below 1.9 VCM.
 
 ![Drawn core](gurbq_core.png)
 
@@ -131,13 +132,12 @@ raises READY. READY falls at once with EN or with BIAS_OK.
 
 ![Wake-up at tt](wakeup.png)
 
-READY rises only after the output has settled when the supplies are steady. It does not yet hold
-that promise while VDDA ramps up or dips. On a 20 µs or 100 µs ramp of VDDA with EN high, and
-through a dip of VDDA to 0 V, READY can be high while VOUT is still up to 500 mV from its final
-value, because BIAS_OK trips well below the supply that the OTAs need
-(doc/notes/ready_on_supply_events.md). Until that is mended, do not rely on READY during a ramp
-or dip of VDDA. Without VDDA, BIAS_OK and READY are low. Without VCCD, the macro sleeps
-with its clamps on.
+READY also holds its promise while the supply moves. gurbq_good compares VDDA with VCM and holds
+BIAS_OK low while VDDA is below 1.9 VCM, so on a ramp of VDDA with EN high, or through a dip, the
+sequencer starts its count again once the supply is back. On 20 µs and 100 µs ramps and through a
+dip of VDDA to 0 V with VCCD held, VOUT stays within 2 mV of its final value while READY is high
+(doc/notes/ready_on_supply_events.md). This needs VCM from a reference that does not follow VDDA
+down. Without VDDA, BIAS_OK and READY are low. Without VCCD, the macro sleeps with its clamps on.
 
 ## Supply current
 

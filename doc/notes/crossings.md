@@ -46,3 +46,23 @@ gate line overshot and came back. A weaker one settles sooner:
 All figures are startup.t_bias_us from `signoff sim ... startup` at the corner's own code. The
 injector is now w = 0.42, l = 4. It costs 2% at ss_cold and about 0.1 µs of wake-up at the hot
 crossings, and leaves 2% of margin at ff_hot_highrc. The case stays covered by `make crossings`.
+
+## With the supply-good comparator
+
+gurbq_good was added after the run above. We ran the wakeup, supply and startup benches again at
+every crossing with the same command (extracted core, no mismatch):
+
+| Corner | Bias start | Wake-up, READY | ready_after_supply | Active current | Sleep current |
+|---|---|---|---|---|---|
+| ss_cold_lowrc | 0.48 µs | 1.76 µs, 3.03 µs | 2.43 µs | 24.1 µA | 0.057 µA |
+| ff_hot_highrc | 0.98 µs | 1.77 µs, 3.03 µs | 2.23 µs | 40.9 µA | 0.203 µA |
+| sf_cold | 0.72 µs | 1.62 µs, 2.93 µs | 2.33 µs | 28.3 µA | 0.089 µA |
+| sf_hot | 0.64 µs | 1.78 µs, 3.03 µs | 2.23 µs | 39.8 µA | 0.103 µA |
+| fs_cold | 0.72 µs | 1.62 µs, 2.93 µs | 2.33 µs | 28.0 µA | 0.094 µA |
+| fs_hot | 0.64 µs | 1.70 µs, 3.03 µs | 2.33 µs | 40.5 µA | 0.162 µA |
+
+ready_after_supply is now met at every crossing. The comparator adds about 2.3 µA at the hot
+crossings, and the active current passes 40 µA at ff_hot_highrc (40.9 µA) and fs_hot (40.5 µA).
+The specification states the active current at typical only, where it is 33.0 µA, so this gates
+nothing. It is listed in signoff/pending as active_current_hot_crossings, because the budget of
+the plan holds 40 µA everywhere.

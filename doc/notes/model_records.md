@@ -8,8 +8,8 @@ at ± its tail current and passed through a first-order lag that gives the phase
 - C2 dVOUT/dt = I2 − go2 (VOUT − VCM) + CF dVIN/dt
 
 and both nodes sit at VCM while RUN is low. BIAS_OK rises T_BIAS after EN while VDDA is above
-BIAS_LEVEL, and the OTAs have no current before it. A trim code away from the measured one scales
-the currents by 1.15 and gm by 1.10 per step. rtl/gurbq_seq.sv runs beside the equations and gives
+BIAS_LEVEL and above 1.9 VCM (the supply-good of gurbq_good), and the OTAs have no current before
+it. A trim code away from the measured one scales the currents by 1.15 and gm by 1.10 per step. rtl/gurbq_seq.sv runs beside the equations and gives
 RUN and READY.
 
 ## Parameters from the transistors

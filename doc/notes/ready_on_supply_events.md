@@ -15,8 +15,8 @@ standard-cell netlist made a 100 µs run take over half an hour.
 
 ## What we measured
 
-With the drivers' supply qualifiers in place and READY gated by BIAS_OK (below), `signoff run
-signoff/gurbq.toml` on the extracted core gives:
+Before gurbq_good (below), with the drivers' supply qualifiers in place and READY gated by BIAS_OK,
+`signoff run signoff/gurbq.toml` on the extracted core (commit f2a0198) gave:
 
 | Corner | ready_ramp20 | ready_ramp100 | ready_dip | Lowest VDDA with READY high (20 µs, 100 µs, dip) |
 |---|---|---|---|---|
@@ -55,14 +55,34 @@ drains), so it moves with VCM. At ff_hot VOUT still moves 4.2 mV between 1.62 an
   requirement is above that bound, and a threshold built from device thresholds moves the wrong
   way with process and temperature.
 
-A detector that compares VDDA with VCM plus the mirrors' headroom, and an OTA whose output moves
-less with VDDA at ff_hot, both lie outside gurbq_drv. The window is narrow: with VCM at half the
-supply, the trip point of VDDA − VCM must lie above about 0.70 V (ff_hot's headroom) and below
-0.81 V (a 1.62 V part), so the detector has to track the mirrors' own headroom rather than a
-device threshold. Until it is built, the rows ready_hold_ramp20, ready_hold_ramp100 and
-ready_hold_dip stay open in signoff/pending.
+## Fix
+
+A detector that compares VDDA with VCM closes all three events. With VCM at half the supply, VDDA
+must stay above about 1.72 VCM (ss_cold and ff_hot, from the table above) for the output to hold,
+and it is 2 VCM in operation. gurbq_good divides VDDA by two matched res_high_po legs and compares
+the tap with VCM in an NMOS pair, so it trips at VDDA = 1.9 VCM at every corner. Its output gates
+the bias's own BIAS_OK ahead of the level shifter, so the sequencer restarts its count whenever the
+supply leaves that range. It draws about 3 µA awake and nothing in sleep, where both sides of the
+comparator rest at VDDA.
 
 ## Attempts
 
-1. READY gated by BIAS_OK ahead of the synchronizer: READY now falls with BIAS_OK, but BIAS_OK
-   itself stays high down to 0.5 to 0.75 V of VDDA in the dip (figures above).
+1. READY gated by BIAS_OK ahead of the synchronizer (kept): READY falls with BIAS_OK, but BIAS_OK
+   itself stayed high down to 0.5 to 0.75 V of VDDA in the dip, so all three rows still missed
+   (figures above).
+2. gurbq_good tripping at VDDA = 1.85 VCM with a 1 µA tail: the ramps held (below 0.02 mV), and
+   ready_after_supply was met for the first time, but the dip missed at ss_cold (2.23 mV) and
+   ff_hot (2.04 mV). READY fell only at 1.39 and 1.76 V, 60 to 100 mV of VDDA after the trip,
+   because the comparator was slow. The first netlist also drew 20 µA in sleep: the load mirror
+   was pulled up while the output was pulled down, and the pair conducted between them.
+3. gurbq_good tripping at 1.9 VCM with a 2 µA tail, both sides of the comparator pulled to VDDA
+   in sleep (kept). `signoff sim signoff/gurbq.toml BENCH --corner C`, extracted core:
+
+| Corner | ready_ramp20 | ready_ramp100 | ready_dip | READY falls in the dip at | ready_after_supply |
+|---|---|---|---|---|---|
+| tt | 0.004 mV | 0.019 mV | 1.07 mV | 1.66 V | 2.33 µs |
+| ss_cold | 0.009 mV | 0.013 mV | 1.11 mV | 1.47 V | 2.43 µs |
+| ff_hot | 0.012 mV | 0.039 mV | 1.44 mV | 1.83 V | 2.23 µs |
+
+The trip follows VCM, so a VCM that follows VDDA (a reference buffer on VDDA itself) never trips
+it, and READY then rests on BIAS_OK alone. The benches hold VCM from its own reference, as the specification's bench feeds it.
