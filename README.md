@@ -26,11 +26,12 @@ supply-good comparator holds BIAS_OK, and so READY, low while VDDA is below 1.9 
 ## Results
 
 Every figure below comes from `signoff run signoff/gurbq.toml` in .ci/run on a clean clone of commit
-f2a0198, at the corner named. gurbq_core (both OTAs and the capacitor array) is drawn and simulated
+8ce3dc8, at the corner named. gurbq_core (both OTAs and the capacitor array) is drawn and simulated
 from its extracted layout, with wiring capacitance. The bias, clamps and drivers are schematics with
 junction areas. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −40 C, res and cap high) and
 ff_hot (ff, 1.98 V, 125 C, res and cap low). signoff/core.toml passes on the drawn core: DRC clean,
-LVS matched, peaking 0.015 dB at tt.
+LVS matched, peaking 0.015 dB at tt. The sequencer is its standard-cell netlist in the wakeup, supply
+and function benches and its RTL through d_cosim in the startup and READY-hold benches.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -39,21 +40,21 @@ LVS matched, peaking 0.015 dB at tt.
 | passband_gain | ±0.5 dB | −0.046 dB | tt (−0.045 ss_cold, −0.047 ff_hot) |
 | peaking | at most 1 dB | 0.019 dB | tt (0.012 ss_cold, 0.034 ff_hot) |
 | thd | at most −40 dBc | −74.8 dBc | tt (−74.2 ss_cold, −75.5 ff_hot) |
-| offset | ±20 mV at 3σ | mean ± 3σ −10.8 to 11.6 mV (30 samples) | tt |
+| offset | ±20 mV at 3σ | mean ± 3σ −7.1 to 6.9 mV (30 samples) | tt |
 | noise (stretch) | below 300 µVrms | 143 µVrms, an estimate from .noise | tt (120 ss_cold, 176 ff_hot) |
 | wakeup | at most 5 µs | 1.69 µs | tt (1.75 ss_cold, 1.64 ff_hot) |
 | wakeup_fast (stretch) | at most 2 µs | 1.75 µs at worst | every corner |
-| active_current | at most 40 µA | 29.9 µA, VDDA and VCCD | tt |
+| active_current | at most 40 µA | 33.0 µA, VDDA and VCCD | tt |
 | sleep_current | at most 1 µA | 0.42 µA, VDDA and VCCD | ff_hot |
 | function_typical | at least 20 dB | 26.7 dB | tt |
 | function_corners | at least 20 dB | 27.4 dB, 28.1 dB | ss_cold, ff_hot |
 | stability | at least 45° | 64.3° | tt (64.6° ss_cold, 64.0° ff_hot) |
 | startup | at most 1 µs | 0.74 µs | tt (0.90 ss_cold, 0.50 ff_hot) |
 | startup_current (project) | 0.8 to 1.2 | 1.000 | every corner |
-| supply-loss rows (project) | BIAS_OK low without VDDA, asleep without VCCD | BIAS_OK below 0.1 µV, VDDA current at most 0.017 µA without VCCD, drivers 1.9 nA at split supplies | every corner |
-| cutoff_mismatch (project) | mean ± 3σ within 0.92 to 1.08 MHz | mean 1.059 MHz, σ 3.2%, mean ± 3σ 0.958 to 1.160 MHz (30 samples, code 4 of the nominal die) | tt, not met |
-| ready_after_supply (project) | at least 0 µs | −5.1 µs, READY rises before VDDA is at 98% | tt (−2.3 ss_cold, −7.6 ff_hot), not met |
-| ready_hold_ramp20, _ramp100, _dip (project) | at most 2 mV while READY is high | 89.6, 500.3 and 114.8 mV | tt, not met at any corner |
+| ready_after_supply (project) | READY after VDDA at 98% and the bias good | 2.33 µs after | tt (2.43 ss_cold, 2.23 ff_hot) |
+| ready_hold_ramp20, _ramp100, _dip (project) | VOUT within 2 mV while READY is high | 0.004, 0.019 and 1.07 mV | tt (at most 0.039 mV on the ramps and 1.44 mV in the dip, ff_hot) |
+| supply-loss rows (project) | BIAS_OK low without VDDA, asleep without VCCD | BIAS_OK below 0.1 µV, VDDA current at most 0.018 µA without VCCD, drivers 1.9 nA at split supplies | every corner |
+| cutoff_mismatch (project) | mean ± 3σ within 0.92 to 1.08 MHz | mean 1.055 MHz, σ 3.1%, mean ± 3σ 0.955 to 1.154 MHz (30 samples, code 4 of the nominal die) | tt, not met |
 | model_agreement | within ±3% | −0.48%, −0.42%, −0.51% (model bench) | tt, ss_cold, ff_hot |
 | logic_bench, logic_reset | no failures, no unknown output | 0 and 0 (Icarus) | once |
 | flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 ns, no violation | 96.19 ns, 0.155 ns, 0 (routed sequencer, slow and fast corners, 5% derate) | once |

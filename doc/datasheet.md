@@ -61,7 +61,7 @@ holds BIAS_OK low while VDDA is below 1.9 VCM.
 
 ## Electrical characteristics
 
-The figures come from `signoff run signoff/gurbq.toml` in CI on a clean clone of commit f2a0198. The
+The figures come from `signoff run signoff/gurbq.toml` in CI on a clean clone of commit 8ce3dc8. The
 core is simulated from its extracted layout and the bias, clamps and drivers from their schematics.
 Typ is the tt corner (1.8 V, 27 C). Min and max are taken over tt, ss_cold (ss, 1.62 V, −40 C, res
 and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap low). The cutoff also spans −40, 27 and
@@ -73,18 +73,18 @@ and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap low). The cutoff also s
 | Passband gain | 10 kHz | −0.047 | −0.046 | −0.045 | dB |
 | Peaking | above the 10 kHz gain | 0.012 | 0.019 | 0.034 | dB |
 | THD | 100 mVpp, 100 kHz | −75.5 | −74.8 | −74.2 | dBc |
-| Output offset | mismatch, mean ± 3σ, 30 samples at tt | −10.8 | | 11.6 | mV |
+| Output offset | mismatch, mean ± 3σ, 30 samples at tt | −7.1 | | 6.9 | mV |
 | Output noise | 1 kHz to 10 MHz, estimate from .noise | 120 | 143 | 176 | µVrms |
 | Wake-up | EN to VOUT within 2 mV, 200 mV above VCM | 1.64 | 1.69 | 1.75 | µs |
 | Bias start-up | to within 5% of its final current | 0.50 | 0.74 | 0.90 | µs |
 | Phase margin | smaller of the two loops | 64.0 | 64.3 | 64.6 | ° |
-| Active current | VDDA and VCCD, tt | | 29.9 | | µA |
+| Active current | VDDA and VCCD, tt | | 33.0 | | µA |
 | Sleep current | VDDA and VCCD, ff_hot | | | 0.42 | µA |
 | Alias rejection | 4 MHz tone below 200 kHz tone, woken by the sequencer | 26.7 | 26.7 | 28.1 | dB |
 
 Mismatch moves the cutoff of a die away from its corner's value, and the trim, which is chosen for
-the process corner, does not take it out. At tt the 30-sample run gives a mean of 1.059 MHz and
-σ 3.2%, so mean ± 3σ is 0.958 to 1.160 MHz, beyond the 1.08 MHz limit. This row is open, and so is
+the process corner, does not take it out. At tt the 30-sample run gives a mean of 1.055 MHz and
+σ 3.1%, so mean ± 3σ is 0.955 to 1.154 MHz, beyond the 1.08 MHz limit. This row is open, and so is
 the cutoff at five crossed process and res/cap corners (doc/notes/trim_range.md).
 
 The curves below come from `make plots` (scripts/datasheet_plots.py), with the same netlists. The
@@ -144,9 +144,9 @@ down. Without VDDA, BIAS_OK and READY are low. Without VCCD, the macro sleeps wi
 | Mode | Supply | tt | ff_hot | Unit |
 |---|---|---|---|---|
 | Sleep | VDDA | 0.0002 | 0.016 | µA |
-| Sleep | VCCD | 0.091 | 0.404 | µA |
-| Active | VDDA | 27.7 | 30.0 | µA |
-| Active | VCCD | 2.2 | 3.8 | µA |
+| Sleep | VCCD | 0.092 | 0.404 | µA |
+| Active | VDDA | 30.8 | 34.2 | µA |
+| Active | VCCD | 2.2 | 3.7 | µA |
 
 Both modes are measured with CLK running.
 
