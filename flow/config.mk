@@ -11,10 +11,8 @@ export VERILOG_DEFINES = -D GURBQ_KIT_CELLS
 export SDC_FILE = $(FLOW_SOURCE)gurbq_seq.sdc
 
 # CORNERS
-KIT_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+# flow/run.sh sets SLOW_LIB_FILES and FAST_LIB_FILES, and times the routed block with the same files.
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(KIT_LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES = $(KIT_LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN
 export DIE_AREA = 0 0 60 60

@@ -7,6 +7,8 @@ work=$root/build/flow
 export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 kit_liberty=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export SLOW_LIB_FILES=$kit_liberty/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES=$kit_liberty/sky130_fd_sc_hd__ff_n40C_1v95.lib
 results=$work/results/sky130hd/gurbq_seq/base
 
 # FLOW
@@ -20,9 +22,7 @@ if ! (cd "$work" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/conf
 fi
 
 # TIMING AT BOTH CORNERS
-if ! SLOW_LIBERTY=$kit_liberty/sky130_fd_sc_hd__ss_100C_1v60.lib \
-    FAST_LIBERTY=$kit_liberty/sky130_fd_sc_hd__ff_n40C_1v95.lib \
-    ROUTED_DB=$results/6_final.odb ROUTED_SPEF=$results/6_final.spef FLOW_SDC=$root/flow/gurbq_seq.sdc \
+if ! ROUTED_DB=$results/6_final.odb ROUTED_SPEF=$results/6_final.spef FLOW_SDC=$root/flow/gurbq_seq.sdc \
     openroad -no_init -threads 1 -exit flow/timing.tcl > "$work/timing.rpt" 2>&1; then
   tail -n 20 "$work/timing.rpt" >&2
   echo "timing failed: build/flow/timing.rpt" >&2

@@ -1,7 +1,7 @@
 # CORNERS
 define_corners slow fast
-read_liberty -corner slow $env(SLOW_LIBERTY)
-read_liberty -corner fast $env(FAST_LIBERTY)
+read_liberty -corner slow $env(SLOW_LIB_FILES)
+read_liberty -corner fast $env(FAST_LIB_FILES)
 
 # ROUTED LAYOUT
 read_db $env(ROUTED_DB)
