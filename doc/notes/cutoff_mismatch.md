@@ -46,13 +46,12 @@ power 0.65, and both OTAs share the reference, so its mismatch is not averaged.
 
 ## Attempts
 
-1. K = 8 (eight NMOS fingers on the resistor side, res_high_po 150 µm long): σ 3.06%, but the
-   cutoff at code 4 moved +1.8% at −40 C and −3.6% at 125 C (before: +0.2%, −2.2%). Scratch decks.
-2. Multiplier PMOS at four times the area, as series-parallel units of the same w=2 l=4 finger that
-   the outputs use: σ 2.78%. Scratch decks.
-3. As 2, with the NMOS at four times the area (w=2 l=14): σ 2.73%, the bias alone 1.69%. The bias
-   start-up then took 1.71 µs at tt and 1.84 µs at ss_cold against 1 µs
-   (`signoff sim ... startup`, schematic). Not kept.
+Each attempt has a record of its own:
+
+1. doc/notes/cutoff_mismatch_ratio8.md: beta multiplier ratio 8, σ 3.06%.
+2. doc/notes/cutoff_mismatch_pmos_area.md: multiplier PMOS at four times the area, σ 2.78%.
+3. doc/notes/cutoff_mismatch_both_area.md: PMOS and NMOS at four times the area, σ 2.73%, start-up
+   1.71 µs.
 
 ## State
 
