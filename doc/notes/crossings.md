@@ -66,3 +66,15 @@ crossings, and the active current passes 40 µA at ff_hot_highrc (40.9 µA) and 
 The specification states the active current at typical only, where it is 33.0 µA, so this gates
 nothing. It is listed in signoff/pending as active_current_hot_crossings, because the budget of
 the plan holds 40 µA everywhere.
+
+
+## A smaller comparator tail
+
+To bring the hot crossings under 40 µA, the comparator's tail was made w = 0.42, l = 16 (a quarter
+of its W/L). `signoff sim bench/crossings.toml supply` then gave 40.16 µA at ff_hot_highrc and
+39.99 µA at fs_hot (schematic blocks, extracted core), 0.7 µA less at ff_hot_highrc. The bench
+does not split the VDDA current by block; of the total, 2.3 µA is drawn from VCCD. The
+slower comparator let VOUT move 2.23 mV while READY was high on the VDDA dip at ss_cold
+(`signoff sim signoff/gurbq.toml ready_dip --corner ss_cold`), against 1.11 mV before and the 2 mV
+row. The tail was put back to w = 0.84, l = 8; the supply current at the hot crossings stays
+listed as active_current_hot_crossings. A fix has to come from the OTAs' and the bias's share.
