@@ -12,21 +12,15 @@ import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from decks import PROCESSES, ROOT, inline, model_header, ngspice
+from decks import PROCESSES, ROOT, SPICEINIT, inline, macro_head, ngspice
 
 RESCAPS = ("low", "typical", "high")
 POINTS = [(temp, vdd) for temp in (-40, 27, 125) for vdd in (1.62, 1.98)]
-LEAVES = ("gurbq_bias", "gurbq_clamp", "gurbq_drv", "gurbq_good")
-CORE = os.path.join(ROOT, "build", "extracted", "gurbq_core.spice")
 FIGURE = re.compile(r"^\s*(trim_code|f3db_mhz)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
 def deck(process, rescap, temp, vdd):
-    lines = [f"gurbq ac at {process}, res and cap {rescap}, {temp} C, {vdd} V\n"]
-    lines += [line + "\n" for line in model_header(process, rescap)]
-    lines += [f".temp {temp}\n", f".param vdd={vdd}\n", f".param vccd={vdd}\n"]
-    lines += [f".include {ROOT}/spice/{leaf}.spice\n" for leaf in LEAVES]
-    lines += [f".include {CORE}\n"]
+    lines = macro_head(f"gurbq ac at {process}, res and cap {rescap}, {temp} C, {vdd} V", process, rescap, temp, vdd)
     lines += inline(os.path.join(ROOT, "bench", "ac.sp"), skip=("spice/gurbq_core.spice",))[1:]
     return "".join(lines)
 
@@ -55,7 +49,7 @@ def summary(results):
 
 
 def simulate(job):
-    done = ngspice(deck(*job), timeout=600, spiceinit="set num_threads=1\nset ngbehavior=hsa\n")
+    done = ngspice(deck(*job), timeout=600, spiceinit=SPICEINIT)
     if done is None or done.returncode != 0:
         return None
     return figures(done.stdout)

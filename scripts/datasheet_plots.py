@@ -15,8 +15,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from crossed_corners import CORE, LEAVES, figures  # noqa: E402
-from decks import ROOT, inline, model_header, ngspice  # noqa: E402
+from crossed_corners import figures  # noqa: E402
+from decks import ROOT, SPICEINIT, inline, macro_head, ngspice  # noqa: E402
 
 CORNERS = {
     "tt": ("tt", "typical", 27, 1.8),
@@ -25,18 +25,13 @@ CORNERS = {
 }
 PROCESSES = {"tt": ("tt", "typical"), "ss, res and cap high": ("ss", "high"), "ff, res and cap low": ("ff", "low")}
 TEMPERATURES = (-40, -15, 0, 27, 50, 75, 100, 125)
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
                          "sky130_fd_sc_hd.spice")
 
 
 def deck(bench, process, rescap, temp, vdd, data=None, vectors=""):
-    lines = [f"gurbq {bench} at {process}, res and cap {rescap}, {temp} C, {vdd} V\n"]
-    lines += [line + "\n" for line in model_header(process, rescap)]
-    lines += [f".temp {temp}\n", f".param vdd={vdd}\n", f".param vccd={vdd}\n"]
+    lines = macro_head(f"gurbq {bench} at {process}, res and cap {rescap}, {temp} C, {vdd} V", process, rescap, temp, vdd)
     lines += [".option reltol=1e-4\n"]  # as in signoff/gurbq.toml, or the sequencer's registers lose their state
-    lines += [f".include {ROOT}/spice/{leaf}.spice\n" for leaf in LEAVES]
-    lines += [f".include {CORE}\n"]
     if bench == "wakeup":
         lines += [f".include {KIT_CELLS}\n"]
     body = inline(os.path.join(ROOT, "bench", f"{bench}.sp"), skip=("spice/gurbq_core.spice",))[1:]

@@ -9,6 +9,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COMBINED = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
 RESCAP = {"low": "low", "typical": "nom", "high": "high"}
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+LEAVES = ("gurbq_bias", "gurbq_clamp", "gurbq_drv", "gurbq_good")
+CORE = os.path.join(ROOT, "build", "extracted", "gurbq_core.spice")
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 
 
 def model_header(process, rescap="typical"):
@@ -23,6 +26,15 @@ def model_header(process, rescap="typical"):
     lines.append(f".include {COMBINED}/corners/{process}/specialized_cells.spice")
     lines.append(f".include {COMBINED}/rescap/res_{rescap}__cap_{rescap}.spice")
     lines.append(f".include {COMBINED}/rescap/res_{rescap}__cap_{rescap}__lin.spice")
+    return lines
+
+
+def macro_head(title, process, rescap, temp, vdd):
+    """First lines of a deck of the whole macro: the kit at one corner, the leaf blocks' schematics and the extracted core."""
+    lines = [title + "\n"] + [line + "\n" for line in model_header(process, rescap)]
+    lines += [f".temp {temp}\n", f".param vdd={vdd}\n", f".param vccd={vdd}\n"]
+    lines += [f".include {ROOT}/spice/{leaf}.spice\n" for leaf in LEAVES]
+    lines += [f".include {CORE}\n"]
     return lines
 
 
