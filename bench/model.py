@@ -41,10 +41,17 @@ def run(command, folder, log, source):
     return done.stdout
 
 
+def defparams(values, path):
+    """A module of defparams that sets the model instance at path, by parameter name; reals in SI units."""
+    lines = [f"  defparam {path}.{name} = {value:.6e};" if isinstance(value, float) else f"  defparam {path}.{name} = {value};"
+             for name, value in values.items()]
+    return "\n".join(["module model_parameters;", *lines, "endmodule", ""])
+
+
 def overrides(measured, code, path):
     """A module of defparams that sets the model instance at path to the measured figures and trim code."""
-    lines = [f"  defparam {path}.{PARAMETERS[name][0]} = {value * PARAMETERS[name][1]:.6e};" for name, value in measured.items()]
-    return "\n".join(["module model_parameters;", *lines, f"  defparam {path}.TRIM_REFERENCE = {code};", "endmodule", ""])
+    values = {PARAMETERS[name][0]: value * PARAMETERS[name][1] for name, value in measured.items()}
+    return defparams({**values, "TRIM_REFERENCE": code}, path)
 
 
 def main():

@@ -19,8 +19,7 @@ IDEAL = {"GM1": GM, "GM2": GM, "GO1": 0.0, "GO2": 0.0, "LAG1": 0.0, "LAG2": 0.0,
 
 def model_cutoff(parameters):
     with tempfile.TemporaryDirectory() as folder:
-        lines = [f"  defparam model_tb.model.{name} = {value:.6e};" for name, value in parameters.items()]
-        Path(folder, "parameters.sv").write_text("\n".join(["module model_parameters;", *lines, "endmodule", ""]))
+        Path(folder, "parameters.sv").write_text(model.defparams(parameters, "model_tb.model"))
         build = subprocess.run(["iverilog", "-g2012", "-o", "model.vvp", str(ROOT / "bench/model_tb.sv"), "parameters.sv",
                                 str(ROOT / "model/gurbq_model.sv"), str(ROOT / "rtl/gurbq_seq.sv")],
                                cwd=folder, capture_output=True, text=True)
