@@ -19,7 +19,7 @@ build/seq/gurbq_seq.json: rtl/gurbq_seq.sv
 
 build/seq/gurbq_seq.spice: build/seq/gurbq_seq.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice --top gurbq_seq \
-	  --ports "CLK RST_N EN BIAS_OK RUN READY" --output $@
+	  --ports "CLK RST_N EN BIAS_OK TRIM0 TRIM1 TRIM2 RUN READY CODE0 CODE1 CODE2 CODE3 CODE4" --output $@
 
 # SEQUENCER AS RTL FOR D_COSIM, built by ngspice's Verilator script
 build/seq/cosim/seq_cosim.so: bench/seq_cosim.v rtl/gurbq_seq.sv
@@ -28,9 +28,12 @@ build/seq/cosim/seq_cosim.so: bench/seq_cosim.v rtl/gurbq_seq.sv
 	test -f $@
 
 # CAPACITOR ARRAY NETLIST
-caps: spice/gurbq_caps.spice
+caps: spice/gurbq_caps.spice spice/gurbq_trim_legs.spice
 
 spice/gurbq_caps.spice: scripts/gen_caps.py
+	$(PYTHON) $< $@
+
+spice/gurbq_trim_legs.spice: scripts/gen_trim_legs.py
 	$(PYTHON) $< $@
 
 # REAL-NUMBER MODEL
@@ -45,21 +48,28 @@ model-wakeup: model
 	signoff sim signoff/gurbq.toml model --corner tt --out build/model_wakeup/sim
 	$(PYTHON) scripts/model_wakeup.py build/model_wakeup/sim/spec/model/tt
 
-# DRAWN CORE
-layout: build/gds/gurbq_core.gds
+# DRAWN CORE AND BIAS
+layout: build/gds/gurbq_core.gds build/gds/gurbq_bias.gds
 
 build/gds/gurbq_core.gds: layout/gurbq_core.py layout/ota.py layout/caps.py layout/layers.py
 	$(PYTHON) layout/gurbq_core.py $@
 
-plots: doc/gurbq_core.png doc/response.png
+build/gds/gurbq_bias.gds: layout/gurbq_bias.py layout/ota.py layout/layers.py scripts/gen_trim_legs.py
+	$(PYTHON) layout/gurbq_bias.py $@
+
+plots: doc/gurbq_core.png doc/gurbq_bias.png doc/response.png
 
 # DATASHEET CURVES, about ten minutes on 8 cores
 doc/response.png: build/gds/gurbq_core.gds scripts/datasheet_plots.py
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	signoff extract signoff/core.toml gurbq_core
+	signoff extract signoff/bias.toml gurbq_bias
 	$(PYTHON) scripts/datasheet_plots.py
 
 doc/gurbq_core.png: build/gds/gurbq_core.gds layout/plot.py
+	$(PYTHON) layout/plot.py $< $@
+
+doc/gurbq_bias.png: build/gds/gurbq_bias.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@
 
 # SEQUENCER THROUGH THE OPENROAD FLOW
@@ -78,10 +88,12 @@ test: all
 # SWEEP OUTSIDE CI: the cutoff over crossed transistor and res/cap corners, recorded in doc/notes/trim_range.md
 crossed: all
 	signoff extract signoff/core.toml gurbq_core
+	signoff extract signoff/bias.toml gurbq_bias
 	$(PYTHON) scripts/crossed_corners.py
 
 # BLOCK BENCHES AT THE CROSSINGS, OUTSIDE CI: recorded in doc/notes/crossings.md
-CROSSINGS := ss_cold_lowrc ff_hot_highrc sf_cold sf_hot fs_cold fs_hot
+CROSSINGS := ss_cold_lowrc ff_hot_highrc sf_cold sf_hot fs_cold fs_hot \
+  sf_cold_lowrc sf_cold_highrc sf_hot_lowrc sf_hot_highrc fs_cold_lowrc fs_cold_highrc fs_hot_lowrc fs_hot_highrc
 crossings: all
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
@@ -91,10 +103,12 @@ crossings: all
 
 signoff: all
 	signoff run signoff/core.toml
+	signoff run signoff/bias.toml
 	signoff run signoff/gurbq.toml
 
 check: test
 	@status=0; signoff run signoff/core.toml || status=$$?; \
+	signoff run signoff/bias.toml || status=$$?; \
 	signoff run signoff/gurbq.toml || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 

@@ -6,6 +6,14 @@ REN en_src en 1k
 VRUN run_src 0 {vccd_run}
 RRUN run_src run 1k
 
+* CODE BUS
+* The bench drives the internal code as the sequencer makes it from the TRIM pins.
+VCODE0 code0 0 {vccd_run*(code - 2*floor(code/2))}
+VCODE1 code1 0 {vccd_run*(floor(code/2) - 2*floor(code/4))}
+VCODE2 code2 0 {vccd_run*(floor(code/4) - 2*floor(code/8))}
+VCODE3 code3 0 {vccd_run*(floor(code/8) - 2*floor(code/16))}
+VCODE4 code4 0 {vccd_run*floor(code/16)}
+
 * MACRO AND ADC LOAD
-XTOP vdda 0 vccd vin vout vcm en run trim0 trim1 trim2 bias_ok gurbq_top
+XTOP vdda 0 vccd vin vout vcm en run code0 code1 code2 code3 code4 bias_ok gurbq_top
 XADC vout 0 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65

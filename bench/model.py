@@ -49,9 +49,9 @@ def defparams(values, path):
 
 
 def overrides(measured, code, path):
-    """A module of defparams that sets the model instance at path to the measured figures and trim code."""
+    """A module of defparams that sets the model instance at path to the measured figures and internal code."""
     values = {PARAMETERS[name][0]: value * PARAMETERS[name][1] for name, value in measured.items()}
-    return defparams({**values, "TRIM_REFERENCE": code}, path)
+    return defparams({**values, "CODE_REFERENCE": code}, path)
 
 
 def main():
@@ -65,13 +65,15 @@ def main():
         deck.write_text("\n".join([title, *includes, ".end", ""]))
         return run(["ngspice", "-b", deck.name], folder, f"{name}.log", f"ngspice deck {deck}")
 
-    # TRIM CODE AND CUTOFF ON TRANSISTORS
+    # INTERNAL CODE AND CUTOFF ON TRANSISTORS
+    # The trim search prints the pin code and the internal code of the bias that it selects; the
+    # model steps per internal code, so the internal code is the one read.
     text = ngspice("cutoff", "gurbq cutoff on transistors", [
         header, netlist, f".include {ROOT}/spice/gurbq_top.spice", f".include {ROOT}/bench/model_ac.inc"])
-    found = figures(text, ["trim_code", "response_3db_hz"], "the cutoff deck")
-    code, transistor_hz = int(found["trim_code"]), found["response_3db_hz"]
-    if not 0 <= code <= 7:
-        fail(f"trim search gave code {code}")
+    found = figures(text, ["internal_code", "response_3db_hz"], "the cutoff deck")
+    code, transistor_hz = int(found["internal_code"]), found["response_3db_hz"]
+    if code != found["internal_code"] or not 0 <= code <= 18:
+        fail(f"trim search gave internal code {found['internal_code']}")
 
     # OTAS IN PLACE
     # A copy of gurbq_top with VX as a port lets the deck hold the first integrator's node.
@@ -83,7 +85,7 @@ def main():
     (folder / "gurbq_top_probe.spice").write_text(probe)
 
     # The code's .param comes after the deck's, which sets the default, so that it overrides it.
-    text = ngspice("ota", f"gurbq OTAs in place at trim code {code}", [
+    text = ngspice("ota", f"gurbq OTAs in place at internal code {code}", [
         header, netlist, f".include {folder}/gurbq_top_probe.spice", f".include {ROOT}/bench/model_ota.inc",
         f".param code = {code}"])
     measured = figures(text, list(PARAMETERS), "the OTA deck")
@@ -98,7 +100,7 @@ def main():
     model_hz = figures(text, ["model_cutoff_hz"], "the model")["model_cutoff_hz"]
 
     # FIGURES
-    print(f"trim_code = {code}")
+    print(f"internal_code = {code}")
     for name, value in measured.items():
         print(f"{name} = {value:.4g}")
     print(f"transistor_cutoff_mhz = {transistor_hz / 1e6:.4f}")

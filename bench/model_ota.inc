@@ -1,8 +1,16 @@
 * OTAS IN PLACE
-* The macro is awake at the deck's trim code with VX and VOUT held at mid-supply, so each
+* The macro is awake at the deck's internal code with VX and VOUT held at mid-supply, so each
 * current into a hold is what the OTAs and the node's capacitance deliver to it. EN falls and
 * rises again only in the transient at the end.
 .include bench/supplies.inc
+
+* CODE PINS
+* The deck drives the internal code, as the sequencer does from the TRIM pins.
+VCODE0 code0 0 {vccd_run*(code - 2*floor(code/2))}
+VCODE1 code1 0 {vccd_run*(floor(code/2) - 2*floor(code/4))}
+VCODE2 code2 0 {vccd_run*(floor(code/4) - 2*floor(code/8))}
+VCODE3 code3 0 {vccd_run*(floor(code/8) - 2*floor(code/16))}
+VCODE4 code4 0 {vccd_run*floor(code/16)}
 
 VEN en_src 0 PWL(0 {vccd_run} 200n {vccd_run} 205n 0 1.2u 0 1.205u {vccd_run})
 REN en_src en 1k
@@ -13,7 +21,7 @@ RIN vin_src vin 1k
 VHOLD_VX vx 0 DC {vdda_run/2} AC 0
 VHOLD_VOUT vout 0 DC {vdda_run/2} AC 0
 
-XTOP vdda 0 vccd vin vout vcm en run trim0 trim1 trim2 bias_ok vx gurbq_top_probe
+XTOP vdda 0 vccd vin vout vcm en run code0 code1 code2 code3 code4 bias_ok vx gurbq_top_probe
 XADC vout 0 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 
 .control

@@ -14,10 +14,12 @@ module model_tb #(
   real  vcm = VDD / 2;
   logic en = 1'bx, clk = 1'b0, rst_n = 1'bx;
 
-  // The model bench sets the parameters with defparams from its transistor runs.
+  // The model bench sets the parameters with defparams from its transistor runs. The pins reach
+  // the even internal codes 2 to 16, pin code k giving 2k + 2, and the search below refuses to run
+  // unless they reach the reference code.
   gurbq_model model (
     .VDDA(VDD), .VIN(vin), .VCM(vcm), .VOUT(vout),
-    .EN(en), .CLK(clk), .RST_N(rst_n), .TRIM(3'(model.TRIM_REFERENCE)), .READY()
+    .EN(en), .CLK(clk), .RST_N(rst_n), .TRIM(3'((model.CODE_REFERENCE - 2) / 2)), .READY()
   );
 
   always #50 clk = ~clk;
@@ -64,6 +66,8 @@ module model_tb #(
   initial begin
     #10 rst_n = 1'b0;
     en = 1'b0;
+    if ($isunknown(model.CODE) || int'(model.CODE) != model.CODE_REFERENCE)
+      $fatal(1, "the trim pins reach no internal code %0d", model.CODE_REFERENCE);
     #10 rst_n = 1'b1;
     #100 en = 1'b1;
     fork

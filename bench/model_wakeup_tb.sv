@@ -1,4 +1,4 @@
-// Wake-up time of the real-number model at every trim code, 200 mV above VCM.
+// Wake-up time of the real-number model at every trim pin code, 200 mV above VCM.
 `timescale 1ns / 1ps
 
 module model_wakeup_tb #(
@@ -48,11 +48,11 @@ module model_wakeup_tb #(
       // within 20 mV of the input.
       final_vout = trace[WINDOW - 1];
       if ((final_vout - vcm - STEP) ** 2 > 0.02 ** 2 || ready_at < 0)
-        $fatal(1, "code %0d did not wake", code);
+        $fatal(1, "trim code %0d did not wake", code);
       settled = 0;
       for (int i = 0; i < WINDOW; i++)
         if ((trace[i] - final_vout) ** 2 > BAND ** 2) settled = i + 1;
-      $display("| %0d | %.2f | %.2f |", code, settled / 1e3, ready_at / 1e3);
+      $display("| %0d | %0d | %.2f | %.2f |", code, model.CODE, settled / 1e3, ready_at / 1e3);
     end
     $finish;
   end

@@ -9,7 +9,8 @@
 * an on-chip regulator's nanofarad of output capacitance discharged by a few milliamperes of
 * load, and its 10 us rise is the regulator's soft start.
 .param searching = 0
-.param code = 4
+.param trim = 4
+.param code = {2*trim + 2}
 .param ramp_time = {event == 2 ? 100u : 20u}
 .param dip_start = 4u
 .param dip_fall = 1u
@@ -29,9 +30,9 @@ VSIG vin_src 0 {vdd/2 + 0.2}
 RIN vin_src vin 1k
 
 * TRIM, CLOCK, RESET AND ENABLE
-VTRIM0 trim0 0 {vccd*(code - 2*floor(code/2))}
-VTRIM1 trim1 0 {vccd*(floor(code/2) - 2*floor(code/4))}
-VTRIM2 trim2 0 {vccd*floor(code/4)}
+VTRIM0 trim0 0 {vccd*(trim - 2*floor(trim/2))}
+VTRIM1 trim1 0 {vccd*(floor(trim/2) - 2*floor(trim/4))}
+VTRIM2 trim2 0 {vccd*floor(trim/4)}
 VCLK clk_src 0 PULSE(0 {vccd} 25n 2n 2n 48n 100n)
 RCLK clk_src clk 200
 VRST rst_src 0 PWL(0 0 100n 0 105n {vccd})
@@ -40,6 +41,6 @@ VEN en_src 0 {vccd}
 REN en_src en 1k
 
 * MACRO, SEQUENCER AND ADC LOAD
-XTOP vdda 0 vccd vin vout vcm en run trim0 trim1 trim2 bias_ok gurbq_top
-XSEQ clk rst_n en bias_ok run ready vccd 0 gurbq_seq_rtl
+XTOP vdda 0 vccd vin vout vcm en run code0 code1 code2 code3 code4 bias_ok gurbq_top
+XSEQ clk rst_n en bias_ok trim0 trim1 trim2 run ready code0 code1 code2 code3 code4 vccd 0 gurbq_seq_rtl
 XADC vout 0 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65

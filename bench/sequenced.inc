@@ -6,7 +6,12 @@ RCLK clk_src clk 200
 VRST rst_src 0 PWL(0 0 100n 0 105n {vccd_run})
 RRST rst_src rst_n 1k
 
-* MACRO, SEQUENCER AND ADC LOAD
-XTOP vdda 0 vccd vin vout vcm en run trim0 trim1 trim2 bias_ok gurbq_top
-XSEQ clk rst_n en bias_ok run ready vccd 0 gurbq_seq
+* TRIM PINS
+VTRIM0 trim0 0 {vccd_run*(trim - 2*floor(trim/2))}
+VTRIM1 trim1 0 {vccd_run*(floor(trim/2) - 2*floor(trim/4))}
+VTRIM2 trim2 0 {vccd_run*floor(trim/4)}
+
+* MACRO AND ADC LOAD
+* The bench adds the sequencer, as its standard-cell netlist or its RTL.
+XTOP vdda 0 vccd vin vout vcm en run code0 code1 code2 code3 code4 bias_ok gurbq_top
 XADC vout 0 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65

@@ -23,9 +23,10 @@ VBRK_CM brk_cm_src 0 {vdda_run/2}
 RBRK_CM brk_cm_src brk_vcm 2k
 
 * FOLLOWER LOOP OPEN AT OTA2
-XDRV_F vdda vccd 0 en run trim0 trim1 trim2 f_ok_a f_ok f_pd f_pd_b f_clamp f_clamp_b
-+ f_th0 f_th1 f_th2 f_th3 f_th4 f_th5 f_th6 gurbq_drv
-XBIAS_F vdda 0 f_ib1 f_ib2 f_pd f_pd_b f_th0 f_th1 f_th2 f_th3 f_th4 f_th5 f_th6 f_ok_a gurbq_bias
+XDRV_F vdda vccd 0 en run code0 code1 code2 code3 code4 f_ok_a f_ok f_pd f_pd_b f_clamp f_clamp_b
++ f_th0 f_th1 f_th2 f_th3 f_th4 f_th5 f_th6 f_th7 f_th8 f_th9 f_th10 f_th11 f_th12 f_th13 f_th14 f_th15 f_th16 f_th17 gurbq_drv
+XBIAS_F vdda 0 f_ib1 f_ib2 f_pd f_pd_b
++ f_th0 f_th1 f_th2 f_th3 f_th4 f_th5 f_th6 f_th7 f_th8 f_th9 f_th10 f_th11 f_th12 f_th13 f_th14 f_th15 f_th16 f_th17 f_ok_a gurbq_bias
 XOTA1_F vdda 0 brk_vin f_outer f_vx f_ib1 f_pd f_pd_b gurbq_ota
 XOTA2_F vdda 0 f_vx f_inn f_vout f_ib2 f_pd f_pd_b gurbq_ota
 XCAPS_F f_vx f_vout 0 gurbq_caps
@@ -38,9 +39,10 @@ LOPEN_F f_vout f_outer 1e9
 COPEN_F f_outer 0 1
 
 * TWO-INTEGRATOR LOOP OPEN AT OTA1
-XDRV_O vdda vccd 0 en run trim0 trim1 trim2 o_ok_a o_ok o_pd o_pd_b o_clamp o_clamp_b
-+ o_th0 o_th1 o_th2 o_th3 o_th4 o_th5 o_th6 gurbq_drv
-XBIAS_O vdda 0 o_ib1 o_ib2 o_pd o_pd_b o_th0 o_th1 o_th2 o_th3 o_th4 o_th5 o_th6 o_ok_a gurbq_bias
+XDRV_O vdda vccd 0 en run code0 code1 code2 code3 code4 o_ok_a o_ok o_pd o_pd_b o_clamp o_clamp_b
++ o_th0 o_th1 o_th2 o_th3 o_th4 o_th5 o_th6 o_th7 o_th8 o_th9 o_th10 o_th11 o_th12 o_th13 o_th14 o_th15 o_th16 o_th17 gurbq_drv
+XBIAS_O vdda 0 o_ib1 o_ib2 o_pd o_pd_b
++ o_th0 o_th1 o_th2 o_th3 o_th4 o_th5 o_th6 o_th7 o_th8 o_th9 o_th10 o_th11 o_th12 o_th13 o_th14 o_th15 o_th16 o_th17 o_ok_a gurbq_bias
 XOTA1_O vdda 0 brk_vin o_inn o_vx o_ib1 o_pd o_pd_b gurbq_ota
 XOTA2_O vdda 0 o_vx o_vout o_vout o_ib2 o_pd o_pd_b gurbq_ota
 XCAPS_O o_vx o_vout 0 gurbq_caps

@@ -9,7 +9,8 @@ gurbq bias start-up from power-down, and READY on a rising supply
 .param ramp = 0
 .param awake = 0
 .param searching = 0
-.param code = 4
+.param trim = 4
+.param code = {2*trim + 2}
 VDDA vdda 0 PWL(0 {ramp > 0.5 ? 0 : vdd} 1u {ramp > 0.5 ? 0 : vdd} 21u {vdd})
 VCCD vccd 0 {vccd}
 VBIAS_SENSE vdda vdda_bias 0
@@ -25,20 +26,36 @@ VRST rst_src 0 PWL(0 0 100n 0 105n {vccd})
 RRST rst_src rst_n 1k
 VEN en_src 0 PWL(0 {ramp + awake > 0.5 ? vccd : 0} 1u {ramp + awake > 0.5 ? vccd : 0} 1.005u {vccd})
 REN en_src en 1k
-VTRIM0 trim0 0 {vccd*(code - 2*floor(code/2))}
-VTRIM1 trim1 0 {vccd*(floor(code/2) - 2*floor(code/4))}
-VTRIM2 trim2 0 {vccd*floor(code/4)}
+VTRIM0 trim0 0 {vccd*(trim - 2*floor(trim/2))}
+VTRIM1 trim1 0 {vccd*(floor(trim/2) - 2*floor(trim/4))}
+VTRIM2 trim2 0 {vccd*floor(trim/4)}
 
 * MACRO FROM ITS BLOCKS
 * The bias has a supply of its own here, so that its current, outputs included, can be read.
-XDRV vdda vccd 0 en run trim0 trim1 trim2 bias_ok_a bias_ok pd pd_b clamp clamp_b
-+ th0 th1 th2 th3 th4 th5 th6 gurbq_drv
-XBIAS vdda_bias 0 ib1 ib2 pd pd_b th0 th1 th2 th3 th4 th5 th6 bias_ok_raw gurbq_bias
+XDRV vdda vccd 0 en run code0 code1 code2 code3 code4 bias_ok_a bias_ok pd pd_b clamp clamp_b
++ th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 gurbq_drv
+XBIAS vdda_bias 0 ib1 ib2 pd pd_b
++ th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 bias_ok_raw gurbq_bias
 XGOOD vdda 0 vcm pd_b bias_ok_raw bias_ok_a gurbq_good
 XCORE vdda 0 vin vout vx ib1 ib2 pd pd_b gurbq_core
 XCLAMP vx vout vcm clamp clamp_b vdda 0 gurbq_clamp
 XADC vout 0 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-XSEQ clk rst_n en bias_ok run ready vccd 0 gurbq_seq_rtl
+XSEQ clk rst_n en bias_ok trim0 trim1 trim2 run ready code0 code1 code2 code3 code4 vccd 0 gurbq_seq_rtl
+
+* CODE BUS IN THE OPERATING POINT
+* The cosimulated sequencer drives its outputs only once the transient runs, so the operating point
+* with EN high gets the code from these sources, which are open otherwise.
+.param code_hold = {awake > 0.5 ? 1 : 1e12}
+VCODE0_OP code0_op 0 {vccd*(code - 2*floor(code/2))}
+VCODE1_OP code1_op 0 {vccd*(floor(code/2) - 2*floor(code/4))}
+VCODE2_OP code2_op 0 {vccd*(floor(code/4) - 2*floor(code/8))}
+VCODE3_OP code3_op 0 {vccd*(floor(code/8) - 2*floor(code/16))}
+VCODE4_OP code4_op 0 {vccd*floor(code/16)}
+RCODE0_OP code0_op code0 {code_hold}
+RCODE1_OP code1_op code1 {code_hold}
+RCODE2_OP code2_op code2 {code_hold}
+RCODE3_OP code3_op code3 {code_hold}
+RCODE4_OP code4_op code4 {code_hold}
 
 * INPUT AT VCM
 VSIG vin_src 0 {vdd/2}

@@ -20,29 +20,34 @@ VSIG vin_src 0 {vdd/2 + 0.2}
 RIN vin_src vin 1k
 
 * CONTROL PINS
-* EN and RUN come from logic on VCCD, so they fall with it.
+* EN, RUN and CODE come from logic on VCCD, so they fall with it. CODE is internal code 10, the
+* one that pin code 4 selects.
 REN vccd en 1k
 RRUN vccd run 1k
-RTRIM0 trim0 0 1k
-RTRIM1 trim1 0 1k
-RTRIM2 vccd trim2 1k
+RCODE0 code0 0 1k
+RCODE1 vccd code1 1k
+RCODE2 code2 0 1k
+RCODE3 vccd code3 1k
+RCODE4 code4 0 1k
 
 * MACRO, ADC LOAD AND SEQUENCER INPUT
-XTOP vdda 0 vccd vin vout vcm en run trim0 trim1 trim2 bias_ok gurbq_top
+XTOP vdda 0 vccd vin vout vcm en run code0 code1 code2 code3 code4 bias_ok gurbq_top
 XADC vout 0 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 CSEQ bias_ok 0 5f
 
 * DRIVERS ALONE AT SPLIT SUPPLIES
-* split = 1 puts VDDA 0.36 V below VCCD, split = -1 above it, both within 1.62 to 1.98 V.
+* split = 1 puts VDDA 0.36 V below VCCD, split = -1 above it, both within 1.62 to 1.98 V. CODE is
+* internal code 10, so half the thermometer lines sit high and half low.
 .param split = 0
 VDDA_SPLIT split_vdda 0 {split > 0.5 ? 1.62 : (split < -0.5 ? 1.98 : 0)}
 VCCD_SPLIT split_vccd 0 {split > 0.5 ? 1.98 : (split < -0.5 ? 1.62 : 0)}
 RBIAS_OK_SPLIT split_vdda split_bias_ok_a 1k
 REN_SPLIT split_vccd split_en 1k
 RRUN_SPLIT split_vccd split_run 1k
-XDRV_SPLIT split_vdda split_vccd 0 split_en split_run 0 0 split_vccd split_bias_ok_a split_bias_ok
+XDRV_SPLIT split_vdda split_vccd 0 split_en split_run 0 split_vccd 0 split_vccd 0 split_bias_ok_a split_bias_ok
 + split_pd split_pd_b split_clamp split_clamp_b split_th0 split_th1 split_th2 split_th3 split_th4
-+ split_th5 split_th6 gurbq_drv
++ split_th5 split_th6 split_th7 split_th8 split_th9 split_th10 split_th11 split_th12 split_th13
++ split_th14 split_th15 split_th16 split_th17 gurbq_drv
 
 .control
 * Every figure starts at a failing value and keeps it unless its case ran as intended.
@@ -121,19 +126,22 @@ end
 destroy all
 
 * DRIVERS AT SPLIT SUPPLIES
-* Both shifters and both supply qualifiers settle, then the current of both supplies is read.
+* Both shifters and both supply qualifiers settle, then the current of both supplies is read. The
+* current counts only if the decode sits at code 10: TH9 at VDDA and TH10 at ground.
 alterparam event = 5
 let split_index = 0
 while split_index < 2
   let split_value = split_index * 2 - 1
   alterparam split = $&split_value
   reset
-  save vdda_split#branch vccd_split#branch split_pd split_bias_ok
+  save vdda_split#branch vccd_split#branch split_pd split_bias_ok split_th9 split_th10
   tran 2n 3u 0 2n
   meas tran split_vdda avg vdda_split#branch from=2u to=3u
   meas tran split_vccd avg vccd_split#branch from=2u to=3u
   meas tran split_pd_level find v(split_pd) at=3u
   meas tran split_bias_ok_level find v(split_bias_ok) at=3u
+  meas tran split_th9_level find v(split_th9) at=3u
+  meas tran split_th10_level find v(split_th10) at=3u
   let split_current_na = -1e9 * (split_vdda + split_vccd)
   if split_pd_level gt 0.2
     echo "the drivers did not wake at split supplies"
@@ -141,6 +149,10 @@ while split_index < 2
   end
   if split_bias_ok_level lt 1.5
     echo "BIAS_OK did not rise at split supplies"
+    let split_current_na = fail_current_ua * 1000
+  end
+  if split_th9_level lt 1.5 or split_th10_level gt 0.1
+    echo "the thermometer decode did not settle at code 10 at split supplies"
     let split_current_na = fail_current_ua * 1000
   end
   if split_current_na gt i_drv_split_na

@@ -1,5 +1,5 @@
 * TRIM SEARCH
-* Picks the code whose cutoff at 27 C and 1.8 V lies nearest f_target, then returns to the corner.
+* Picks the pin code whose cutoff at 27 C and 1.8 V lies nearest f_target, then returns to the corner.
 * The bench names the output to search on in the variable search_node.
 * The target sits above 1 MHz because the cutoff falls more than it rises over temperature and
 * supply at every process corner. A code chosen against 1 MHz lands at a window's low edge, where
@@ -11,7 +11,7 @@ let best_error = 1e30
 let code_index = 0
 alterparam searching = 1
 while code_index < 8
-  alterparam code = $&code_index
+  alterparam trim = $&code_index
   reset
   option temp = 27
   ac dec 40 1e3 20e6
@@ -29,7 +29,9 @@ while code_index < 8
   let code_index = code_index + 1
 end
 alterparam searching = 0
-alterparam code = $&best_code
+alterparam trim = $&best_code
 reset
 option temp = $&temp_corner
+let internal_code = 2 * best_code + 2
 echo "trim_code = $&best_code"
+echo "internal_code = $&internal_code"

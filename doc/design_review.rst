@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design by reading and hand calculation against the requirements and the
 kit's models. A second reading of the plan added cases S1 to S4, and a reading of the netlists of
-the first design added N1 to N4. Each line gives the failing case, its
+the first design added N1 to N4. A reading of the plan for the work beyond the specification added
+B1 to B5, and building the trim ladder found F1 to F3. Each line gives the failing case, its
 severity, the fix taken into the design, and the run that covers it. No limit was eased.
 
 .. list-table::
@@ -145,3 +146,63 @@ severity, the fix taken into the design, and the run that covers it. No limit wa
      - The bench runs the corner's trim search first and compares the current that the start-up
        reaches with the operating point found with EN high.
      - startup bench, rows startup and startup_current at every corner
+   * - B1
+     - A die on its nearest pin code lands anywhere within ±4.9% of the target, and the drift
+       windows measured −6.5/+3.1% at ss_cold and −4.3/+2.9% at ff_hot, so a per-die row at 3σ
+       fails before any drift and the worst points reach 0.902 and 1.094 MHz.
+     - high
+     - The row cutoff_trimmed_die holds every one of 30 dies, each on its own pin code found at
+       27 C and 1.8 V, over −40 to 125 C and 1.62 to 1.98 V. The row cutoff_drift_span holds the
+       span of one code to 6.5%. It is met at tt and missed at ss_cold and ff_hot, because the
+       drift of a code follows the OTA pair's inversion level and these corners sit six codes
+       either side of the flattest code (doc/notes/cutoff_drift_span.md, three attempts). Still
+       open, listed in signoff/pending.
+     - drift bench (rows cutoff_drift_span and cutoff_supply), trimmed bench (row
+       cutoff_trimmed_die)
+   * - B2
+     - A replica OTA can't stand in for the filter in an on-chip search: per-OTA gm spreads 2.2% at
+       1σ, and the replica capacitor tracks √(C1 C2) only within −0.8/+1.1%.
+     - high
+     - The search will time the filter itself through a select on OTA1's gate side. Not built yet.
+     - listed in signoff/pending with the search
+   * - B3
+     - Sixteen 5% codes reach only one step beyond the pin range, and ff_hot's nominal die already
+       sat on the lowest pin code.
+     - high
+     - Nineteen internal codes, 5% apart, with pin code k on internal code 2k + 2, so two codes lie
+       beyond each end of the pin range. ff_hot now takes pin code 1.
+     - drift bench, row trim_step (every step 3.5 to 6.5%); logic bench (CODE = 2 TRIM + 2)
+   * - B4
+     - The sequencer resets every register while EN is low, so a searched code would be lost at
+       each sleep.
+     - high
+     - The code bus leaves the sequencer as a function of the static TRIM pins alone, without EN,
+       the clock or the reset. The searched code and its valid bit will sit in registers that
+       RST_N alone resets. Not built yet.
+     - logic bench checks CODE in sleep; the search's registers are listed in signoff/pending
+   * - B5
+     - The third-order budget counted OTA3 at 8 µA, where each OTA draws three times its IB.
+     - medium
+     - OTA3 at half of IB, 43 µA budgeted with ORDER = 1. Not built yet.
+     - listed in signoff/pending with the third-order mode
+   * - F1
+     - With the code bus driven by the cosimulated sequencer, the operating point of the startup
+       bench ran code 0, because d_cosim drives its outputs only once a transient runs. The start-up
+       current then read 1.47 times the operating point.
+     - medium
+     - In the operating point the startup bench holds the code bus through sources that are open
+       in the transient.
+     - startup bench, row startup_current (1.000 at every corner)
+   * - F2
+     - Trim legs 1 µm wide on a 2 µm base drift apart from it over temperature, and 2 µm legs load
+       the gate line so that the bias took 1.41 µs to start at tt.
+     - high
+     - Every device on the gate line is 1 µm wide, and the multiplier carries twice the base
+       current (doc/notes/trim_ladder.md).
+     - bias configuration, row bias_startup on the drawn bias; startup bench at every corner
+   * - F3
+     - The bias resistor drawn as four segments has three more pairs of contact heads than the one
+       resistor of the schematic, so the schematic ran 5.5% more current than the drawn bias.
+     - medium
+     - The schematic has the four segments.
+     - signoff/bias.toml (LVS merges the segments); the macro rows on the extracted bias

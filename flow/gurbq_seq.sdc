@@ -21,9 +21,16 @@ set_input_delay 0 -clock clk $asynchronous_inputs
 set_max_delay 100 -ignore_clock_latency -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs
 
+# STATIC INPUTS
+# TRIM is set before the macro wakes and held: its path through the code mapping to CODE gets
+# one period, which keeps it timed, and no hold check.
+set static_inputs [get_ports {TRIM[*]}]
+set_input_delay 0 -clock clk $static_inputs
+set_false_path -hold -from $static_inputs
+
 # OUTPUTS TO THE ANALOG CORE
-# RUN and READY drive the clamps and the valid flag, which have no clock: they get the whole
-# period and no hold check.
-set core_outputs [get_ports {RUN READY}]
+# RUN, READY and CODE drive the clamps, the valid flag and the bias trim switches, which have no
+# clock: they get the whole period and no hold check.
+set core_outputs [get_ports {RUN READY CODE[*]}]
 set_output_delay 0 -clock clk $core_outputs
 set_false_path -hold -to $core_outputs

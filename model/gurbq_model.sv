@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module gurbq_model #(
-  // OTAS AT THE REFERENCE TRIM CODE
+  // OTAS AT THE REFERENCE CODE
   parameter real GM1    = 26.9e-6,  // S
   parameter real GM2    = 26.9e-6,
   parameter real GO1    = 0.142e-6,
@@ -18,12 +18,14 @@ module gurbq_model #(
   parameter real CF = 54e-15,       // VIN to VOUT through the input pair of the first OTA
 
   // BIAS AND TRIM
-  parameter int  TRIM_REFERENCE = 4,
-  parameter real CURRENT_STEP   = 1.15,
-  parameter real GM_STEP        = 1.10,
+  // The sequencer maps pin code k to internal code 2k + 2 of the bias's 19, and each internal
+  // code steps the bias current and gm by the factors below.
+  parameter int  CODE_REFERENCE = 10,      // internal code at which GM1 to C2 hold
+  parameter real CURRENT_STEP   = 1.075,
+  parameter real GM_STEP        = 1.05,
   parameter real T_BIAS         = 0.14e-6, // s from EN to BIAS_OK
   parameter real BIAS_LEVEL     = 1.1,     // V of VDDA
-  parameter real GOOD_RATIO     = 1.9,     // VDDA against VCM, the supply-good trip
+  parameter real GOOD_RATIO     = 1.75,    // VDDA against VCM, the supply-good trip
 
   parameter real STEP = 0.1e-9      // s, forward Euler
 ) (
@@ -39,16 +41,19 @@ module gurbq_model #(
 );
 
   // SEQUENCER
-  logic RUN;
-  logic BIAS_OK = 1'b0;
+  logic       RUN;
+  logic       BIAS_OK = 1'b0;
+  logic [4:0] CODE;
 
   gurbq_seq sequencer (
     .CLK    (CLK),
     .RST_N  (RST_N),
     .EN     (EN),
     .BIAS_OK(BIAS_OK),
+    .TRIM   (TRIM),
     .RUN    (RUN),
-    .READY  (READY)
+    .READY  (READY),
+    .CODE   (CODE)
   );
 
   function automatic real clip(real value, real limit);
@@ -69,15 +74,15 @@ module gurbq_model #(
 
   always #(STEP * 1e9) begin
     // BIAS
-    // An unknown trim code keeps BIAS_OK low, so the macro never reports ready.
-    if (EN === 1'b1 && VDDA >= BIAS_LEVEL && VDDA >= GOOD_RATIO * VCM && !$isunknown(TRIM))
+    // An unknown code keeps BIAS_OK low, so the macro never reports ready.
+    if (EN === 1'b1 && VDDA >= BIAS_LEVEL && VDDA >= GOOD_RATIO * VCM && !$isunknown(CODE))
       bias_time = bias_time + STEP;
     else
       bias_time = 0.0;
     BIAS_OK = bias_time >= T_BIAS;
 
-    current_ratio = BIAS_OK ? CURRENT_STEP ** (int'(TRIM) - TRIM_REFERENCE) : 0.0;
-    gm_ratio      = BIAS_OK ? GM_STEP ** (int'(TRIM) - TRIM_REFERENCE) : 0.0;
+    current_ratio = BIAS_OK ? CURRENT_STEP ** (int'(CODE) - CODE_REFERENCE) : 0.0;
+    gm_ratio      = BIAS_OK ? GM_STEP ** (int'(CODE) - CODE_REFERENCE) : 0.0;
     gm1    = GM1 * gm_ratio;
     gm2    = GM2 * gm_ratio;
     go1    = GO1 * current_ratio;

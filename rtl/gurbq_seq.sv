@@ -3,12 +3,14 @@ module gurbq_seq #(
   parameter int T_BIAS   = 2,   // clocks of clamp hold after EN and BIAS_OK are both synchronized
   parameter int T_SETTLE = 24   // clocks from clamp release to READY
 ) (
-  input  logic CLK,
-  input  logic RST_N,
-  input  logic EN,
-  input  logic BIAS_OK,
-  output logic RUN,
-  output logic READY
+  input  logic       CLK,
+  input  logic       RST_N,
+  input  logic       EN,
+  input  logic       BIAS_OK,
+  input  logic [2:0] TRIM,
+  output logic       RUN,
+  output logic       READY,
+  output logic [4:0] CODE
 );
 
   localparam int WIDTH = $clog2((T_BIAS > T_SETTLE ? T_BIAS : T_SETTLE) + 1);
@@ -101,5 +103,11 @@ module gurbq_seq #(
   // BIAS_OK gates READY directly, ahead of its synchronizer, because the output can leave its
   // band within the two clocks that the synchronizer takes after a supply dip.
   assign READY = settled & BIAS_OK;
+
+  // TRIM CODE
+  // Pin code k selects internal code 2k + 2 of the bias's 19, so the pins step twice as far and
+  // leave two codes beyond each end. CODE follows the static pins alone, without EN, the clock or
+  // the reset, because the bias starts from EN while the synchronizers still run.
+  assign CODE = {1'b0, TRIM, 1'b0} + 5'd2;
 
 endmodule

@@ -9,8 +9,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COMBINED = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
 RESCAP = {"low": "low", "typical": "nom", "high": "high"}
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-LEAVES = ("gurbq_bias", "gurbq_clamp", "gurbq_drv", "gurbq_good")
-CORE = os.path.join(ROOT, "build", "extracted", "gurbq_core.spice")
+LEAVES = ("gurbq_clamp", "gurbq_drv", "gurbq_good")
+DRAWN = [os.path.join(ROOT, "build", "extracted", f"{cell}.spice") for cell in ("gurbq_core", "gurbq_bias")]
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 
 
@@ -30,11 +30,11 @@ def model_header(process, rescap="typical"):
 
 
 def macro_head(title, process, rescap, temp, vdd):
-    """First lines of a deck of the whole macro: the kit at one corner, the leaf blocks' schematics and the extracted core."""
+    """First lines of a deck of the whole macro: the kit at one corner, the leaf blocks' schematics, and the extracted core and bias."""
     lines = [title + "\n"] + [line + "\n" for line in model_header(process, rescap)]
     lines += [f".temp {temp}\n", f".param vdd={vdd}\n", f".param vccd={vdd}\n"]
     lines += [f".include {ROOT}/spice/{leaf}.spice\n" for leaf in LEAVES]
-    lines += [f".include {CORE}\n"]
+    lines += [f".include {path}\n" for path in DRAWN]
     return lines
 
 

@@ -19,10 +19,34 @@ def cell_ports(kit_spice):
     return ports
 
 
+def bit_indices(net):
+    """The HDL index of each bit of a net, in Yosys's order from the least significant bit."""
+    width, offset = len(net["bits"]), net.get("offset", 0)
+    indices = [offset + index for index in range(width)]
+    return indices[::-1] if net.get("upto") else indices
+
+
+def port_bits(module):
+    """Each port bit as (name, bit); a bus bit is named by its port and index, TRIM[2] as TRIM2."""
+    bits = []
+    for name, port in module["ports"].items():
+        indices = bit_indices(module["netnames"].get(name, port))
+        for index, bit in zip(indices, port["bits"]):
+            bits.append((name if len(port["bits"]) == 1 else f"{name}{index}", bit))
+    return bits
+
+
 def net_names(module):
+    # A port bit keeps the port's name, so no other net name of the same bit can replace it.
     names = {}
+    for name, bit in port_bits(module):
+        if not isinstance(bit, int):
+            raise ValueError(f"port bit {name} is the constant {bit}, with no net of its own")
+        if bit in names:
+            raise ValueError(f"port bits {names[bit]} and {name} are one net")
+        names[bit] = name
     for name, net in sorted(module["netnames"].items(), key=lambda item: item[1].get("hide_name", 0)):
-        for index, bit in enumerate(net["bits"]):
+        for index, bit in zip(bit_indices(net), net["bits"]):
             if isinstance(bit, int) and bit not in names:
                 names[bit] = name if len(net["bits"]) == 1 else f"{name}[{index}]"
     return names
@@ -49,7 +73,7 @@ def convert(netlist, kit, top, power, ground, order=None):
             raise ValueError(f"bit {bit} has no net name")
         return spice_name(names[bit])
 
-    port_list = [spice_name(name) for name in module["ports"]]
+    port_list = [spice_name(name) for name, _ in port_bits(module)]
     if order:
         if sorted(order) != sorted(port_list):
             raise ValueError(f"ports {' '.join(order)} differ from the netlist's {' '.join(port_list)}")

@@ -1,11 +1,12 @@
-.subckt gurbq_top VDDA VSSA VCCD VIN VOUT VCM EN RUN TRIM0 TRIM1 TRIM2 BIAS_OK
+.subckt gurbq_top VDDA VSSA VCCD VIN VOUT VCM EN RUN CODE0 CODE1 CODE2 CODE3 CODE4 BIAS_OK
 
 * CONTROL
-XDRV VDDA VCCD VSSA EN RUN TRIM0 TRIM1 TRIM2 BIAS_OK_A BIAS_OK PD PD_B CLAMP CLAMP_B
-+ TH0 TH1 TH2 TH3 TH4 TH5 TH6 gurbq_drv
+XDRV VDDA VCCD VSSA EN RUN CODE0 CODE1 CODE2 CODE3 CODE4 BIAS_OK_A BIAS_OK PD PD_B CLAMP CLAMP_B
++ TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TH10 TH11 TH12 TH13 TH14 TH15 TH16 TH17 gurbq_drv
 
 * BIAS
-XBIAS VDDA VSSA IB1 IB2 PD PD_B TH0 TH1 TH2 TH3 TH4 TH5 TH6 BIAS_OK_RAW gurbq_bias
+XBIAS VDDA VSSA IB1 IB2 PD PD_B
++ TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TH10 TH11 TH12 TH13 TH14 TH15 TH16 TH17 BIAS_OK_RAW gurbq_bias
 
 * SUPPLY GOOD
 XGOOD VDDA VSSA VCM PD_B BIAS_OK_RAW BIAS_OK_A gurbq_good

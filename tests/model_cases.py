@@ -48,6 +48,9 @@ def main():
     # A lag of 10 ns on the first OTA raises the cutoff of this loop to 1.0419 MHz (transfer function).
     cutoff = model_cutoff({**IDEAL, "LAG1": 10e-9})
     results.append(("10 ns lag on the first OTA, 1.0419 MHz", cutoff is not None and abs(cutoff - 1.0419) < 0.005, cutoff))
+    # The pins reach only the even internal codes 2 to 16, so an odd reference code stops the search.
+    cutoff = model_cutoff({**IDEAL, "CODE_REFERENCE": 11})
+    results.append(("reference code 11, which no pin code reaches, gives no cutoff", cutoff is None, cutoff))
     results.append(("figure reader takes a printed figure", not rejects("gm1_us = 26.9\n", ["gm1_us"]), None))
     results.append(("figure reader refuses a missing figure", rejects("gm2_us = 26.9\n", ["gm1_us"]), None))
     results.append(("figure reader refuses a garbled figure", rejects("gm1_us = 26.9.3x\n", ["gm1_us"]), None))

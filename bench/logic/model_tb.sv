@@ -17,9 +17,14 @@ module model_tb;
   logic en = 1'bx, rst_n = 1'bx, clk = 1'b0;
   logic ready;
 
+  // The pins hold the pin code k whose internal code 2k + 2 is the model's reference, except while
+  // check_codes steps them through all eight.
+  logic [2:0] trim_reference = 3'((model.CODE_REFERENCE - 2) / 2);
+  logic [2:0] trim = trim_reference;
+
   gurbq_model model (
     .VDDA(vdda), .VIN(vin), .VCM(vcm), .VOUT(vout),
-    .EN(en), .CLK(clk), .RST_N(rst_n), .TRIM(3'(model.TRIM_REFERENCE)), .READY(ready)
+    .EN(en), .CLK(clk), .RST_N(rst_n), .TRIM(trim), .READY(ready)
   );
 
   // CLOCK
@@ -86,6 +91,19 @@ module model_tb;
     if (ready !== 1'b1) output_checked = 0;
   end
 
+  // TRIM CODE
+  // Each pin code k gives the bias internal code 2k + 2, whatever EN, the clock and the reset do.
+  // The pins move for 2 ns each, too short to move the output by a fraction of the band.
+  task automatic check_codes(input string when);
+    for (int k = 0; k < 8; k++) begin
+      trim = 3'(k);
+      #1;
+      check(model.CODE === 5'(2 * k + 2), $sformatf("CODE %b for TRIM %0d %s", model.CODE, k, when));
+      #1;
+    end
+    trim = trim_reference;
+  endtask
+
   // SCENARIOS
   task automatic await_ready(input string after);
     fork : waiting
@@ -122,12 +140,17 @@ module model_tb;
     // RESET
     #23 rst_n = 1'b0;
     en = 1'b0;
-    #100 rst_n = 1'b1;
+    #50 check_codes("in reset");
+    #50 rst_n = 1'b1;
     #100;
+    check(model.CODE_REFERENCE == 2 * trim_reference + 2, "the pins reach no reference code");
+    check_codes("asleep");
 
     // EN DROPPED IN EVERY STATE
     wake();
     check(model.sequencer.state == 2'd3, "sequencer not in DONE with READY high");
+    check_codes("awake with READY high");
+    #1000;
     drop_enable("DONE");
 
     en = 1'b1;

@@ -4,10 +4,13 @@
 module reset_tb;
 
   // Every case starts from power-up with all inputs unknown, then drives EN and BIAS_OK to
-  // 0, 1 or X before reset, to 0 or 1 in reset, and runs or stops the clock in reset.
+  // 0, 1 or X before reset, to 0 or 1 in reset, and runs or stops the clock in reset. The static
+  // TRIM pins take one of their eight codes before reset, each in turn over the cases.
   localparam int CASES = 3 * 3 * 2 * 2 * 3;
 
   logic [CASES-1:0] en, bias_ok, rst_n, clk, run, ready;
+  logic [2:0]       trim [CASES];
+  wire  [4:0]       code [CASES];
   int unknown = 0;
 
   for (genvar i = 0; i < CASES; i++) begin : cases
@@ -16,8 +19,10 @@ module reset_tb;
       .RST_N  (rst_n[i]),
       .EN     (en[i]),
       .BIAS_OK(bias_ok[i]),
+      .TRIM   (trim[i]),
       .RUN    (run[i]),
-      .READY  (ready[i])
+      .READY  (ready[i]),
+      .CODE   (code[i])
     );
   end
 
@@ -50,6 +55,10 @@ module reset_tb;
         unknown++;
         $display("READY unknown %s in case %0d", when, i);
       end
+      if ($isunknown(code[i])) begin
+        unknown++;
+        $display("CODE unknown %s in case %0d", when, i);
+      end
     end
   endtask
 
@@ -57,12 +66,14 @@ module reset_tb;
     en      = 'x;
     bias_ok = 'x;
     rst_n   = 'x;
+    for (int i = 0; i < CASES; i++) trim[i] = 'x;
 
     // BEFORE RESET
     #23;
     for (int i = 0; i < CASES; i++) begin
       en[i]      = level(i / 36 % 3);
       bias_ok[i] = level(i / 12 % 3);
+      trim[i]    = 3'(i % 8);
     end
     #400;
 

@@ -5,7 +5,7 @@ mkdir -p "$folder"
 # A figure is printed only from a bench that compiled, ran to its end and printed it once.
 figure() {
   local name=$1 log=$2 lines
-  grep -E '^(FAIL|RUN unknown|READY unknown)' "$log" >&2 || true
+  grep -E '^(FAIL|RUN unknown|READY unknown|CODE unknown)' "$log" >&2 || true
   lines=$(grep -E "^$name = [0-9]+$" "$log") || { echo "logic bench: no $name in $log" >&2; exit 1; }
   [ "$(wc -l <<< "$lines")" -eq 1 ] || { echo "logic bench: $name printed twice in $log" >&2; exit 1; }
   echo "$lines"

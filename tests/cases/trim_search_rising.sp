@@ -1,5 +1,6 @@
 trim search on a low-pass whose cutoff is rising with the code, run at -40 C and 1.62 V
 * expect trim_code 3 0
+* expect internal_code 8 0
 * expect corner_temp -40 0.01
 * expect corner_supply 1.62 0.001
 * Outside the search the cutoff is halved and the supply is the corner's, so a search that ran at the
@@ -7,8 +8,8 @@ trim search on a low-pass whose cutoff is rising with the code, run at -40 C and
 .temp -40
 .param vdd = 1.62
 .param searching = 0
-.param code = 0
-.param cutoff = {(0.72+0.09*code)*1e6*(searching > 0.5 ? 1 : 0.5)}
+.param trim = 0
+.param cutoff = {(0.72+0.09*trim)*1e6*(searching > 0.5 ? 1 : 0.5)}
 .param supply = {searching > 0.5 ? 1.8 : vdd}
 VS s 0 {supply}
 RS s 0 1k

@@ -1,5 +1,6 @@
 trim search between two codes that straddle 1 MHz unequally, run at -40 C and 1.62 V
 * expect trim_code 4 0
+* expect internal_code 10 0
 * expect corner_temp -40 0.01
 * expect corner_supply 1.62 0.001
 * Code 3 gives 0.96 MHz and code 4 gives 1.05 MHz. A search aimed at 1 MHz takes code 3, one aimed
@@ -7,8 +8,8 @@ trim search between two codes that straddle 1 MHz unequally, run at -40 C and 1.
 .temp -40
 .param vdd = 1.62
 .param searching = 0
-.param code = 0
-.param cutoff = {(0.69+0.09*code)*1e6*(searching > 0.5 ? 1 : 0.5)}
+.param trim = 0
+.param cutoff = {(0.69+0.09*trim)*1e6*(searching > 0.5 ? 1 : 0.5)}
 .param supply = {searching > 0.5 ? 1.8 : vdd}
 VS s 0 {supply}
 RS s 0 1k
