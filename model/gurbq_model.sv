@@ -3,8 +3,8 @@
 
 module gurbq_model #(
   // OTAS AT THE REFERENCE CODE
-  parameter real GM1    = 26.9e-6,  // S
-  parameter real GM2    = 26.9e-6,
+  parameter real GM1    = 25.5e-6,  // S
+  parameter real GM2    = 25.5e-6,
   parameter real GO1    = 0.142e-6,
   parameter real GO2    = 0.142e-6,
   parameter real LAG1   = 8.93e-9,  // s, gives the phase of gm at 1 MHz

@@ -15,6 +15,7 @@ let valid_start = 1e-6
 let settle_band = 2e-3
 let settle_expect = 1.1
 let settle_tolerance = 0.02
+let valid_ready = v(ready)
 .include bench/measure/valid.inc
 let t_valid_us = valid_time * 1e6
 print t_valid_us

@@ -3,11 +3,12 @@
 gurbq is a duty-cycled 1 MHz second-order Butterworth gm-C low-pass filter for SKY130, an analog hard
 macro in the current-sense telemetry path of a power-management chip, ahead of its ADC. Two symmetric
 OTAs form a two-integrator loop on C1 and C2. A constant-gm bias on res_high_po sets their
-transconductance, and a 3-bit trim removes the process spread of R and C. The reference device runs
-near strong inversion and the input pairs nearer weak inversion, so the cutoff stays flat over
-temperature without a second trim. Between conversions the macro sleeps with both integrator nodes
-clamped at VCM, wakes within a few microseconds of EN, and raises READY once its output is valid. A
-supply-good comparator holds BIAS_OK, and so READY, low while VDDA is below 1.9 VCM.
+transconductance, and a trim ladder of nineteen codes, 5% apart, removes the process spread of R and
+C. The TRIM pins select every other code. The reference device runs near strong inversion and the
+input pairs nearer weak inversion, so the cutoff stays flat over temperature without a second trim.
+Between conversions the macro sleeps with both integrator nodes clamped at VCM, wakes within a few
+microseconds of EN, and raises READY once its output is valid. A supply-good comparator holds
+BIAS_OK, and so READY, low while VDDA is below 1.75 VCM or falling fast.
 
 ```
              VCM ──────────────┬───────────────┐
@@ -17,47 +18,55 @@ supply-good comparator holds BIAS_OK, and so READY, low while VDDA is below 1.9 
   VOUT ─►└───┬───┘   C1  └───┬───┘      C2
              │IB1            │IB2
          ┌───┴───────────────┴───┐     ┌──────────┐   RUN  ┌───────────┐
-  TRIM ─►│ constant-gm bias,     ├────►│ drivers  │◄───────┤ sequencer ├──► READY
-         │ 7 thermometer legs    │ OK  │ and level├───────►│ (RTL)     │◄── CLK, RST_N
-  EN ───►└───────────────────────┘     │ shifters │BIAS_OK └───────────┘◄── EN
-                                       └──────────┘
+         │ constant-gm bias,     ├────►│ drivers, ├───────►│ sequencer ├──► READY
+         │ 18 trim legs          │ OK  │ shifters │BIAS_OK │ (RTL)     │◄── CLK, RST_N
+  EN ───►└───────────────────────┘     │ decode   │◄───────┤           │◄── EN, TRIM
+                                       └──────────┘ CODE   └───────────┘
 ```
 
 ## Results
 
 Every figure below comes from `signoff run signoff/gurbq.toml` in .ci/run on a clean clone of commit
-8ce3dc8, at the corner named. gurbq_core (both OTAs and the capacitor array) is drawn and simulated
-from its extracted layout, with wiring capacitance. The bias, clamps and drivers are schematics with
-junction areas. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −40 C, res and cap high) and
-ff_hot (ff, 1.98 V, 125 C, res and cap low). signoff/core.toml passes on the drawn core: DRC clean,
-LVS matched, peaking 0.015 dB at tt. The sequencer is its standard-cell netlist in the wakeup, supply
-and function benches and its RTL through d_cosim in the startup and READY-hold benches.
+CIRUN, at the corner named. gurbq_core (both OTAs and the capacitor array) and gurbq_bias are drawn
+and simulated from their extracted layouts, with wiring capacitance. The clamps, drivers and
+supply-good comparator are schematics with junction areas and estimated wire loads. The corners are
+tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −40 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res
+and cap low). signoff/core.toml passes on the drawn core (DRC clean, LVS matched, peaking 0.015 dB
+at tt) and signoff/bias.toml on the drawn bias (DRC clean, LVS matched, start-up 0.70 µs at tt,
+0.80 µs at ss_cold and 0.58 µs at ff_hot at code 10, 68.8 by 115.6 µm). The sequencer is its
+standard-cell netlist in the wake-up, supply and function benches and its RTL through d_cosim in the
+startup, READY-hold and VCM-range benches.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| cutoff | 0.92 to 1.08 MHz | 1.010 to 1.067 MHz (code 4), 0.939 to 1.036 MHz (code 6), 0.932 to 1.003 MHz (code 0), over −40/27/125 C and 1.62/1.98 V | tt, ss_cold, ff_hot |
-| cutoff margin (project row cutoff_centring) | at least 1% inside the limits | 1.3% (tt), 1.9% (ss_cold), 1.2% (ff_hot) | every corner |
-| passband_gain | ±0.5 dB | −0.046 dB | tt (−0.045 ss_cold, −0.047 ff_hot) |
+| cutoff | 0.92 to 1.08 MHz | 0.957 to 1.009 MHz (internal code 10), 0.948 to 1.042 MHz (code 16), 0.954 to 1.051 MHz (code 4), over −40/27/125 C and 1.62/1.98 V | tt, ss_cold, ff_hot |
+| cutoff margin (project row cutoff_centring) | at least 1% inside the limits | 3.7% (tt), 2.8% (ss_cold), 2.9% (ff_hot) | every corner |
+| passband_gain | ±0.5 dB | −0.045 dB | tt (−0.045 ss_cold, −0.048 ff_hot) |
 | peaking | at most 1 dB | 0.019 dB | tt (0.012 ss_cold, 0.034 ff_hot) |
-| thd | at most −40 dBc | −74.8 dBc | tt (−74.2 ss_cold, −75.5 ff_hot) |
-| offset | ±20 mV at 3σ | mean ± 3σ −7.1 to 6.9 mV (30 samples) | tt |
+| thd | at most −40 dBc | −74.1 dBc | tt (−74.2 ss_cold, −76.3 ff_hot) |
+| offset | ±20 mV at 3σ | mean ± 3σ −12.4 to 11.8 mV (30 samples) | tt |
 | noise (stretch) | below 300 µVrms | 143 µVrms, an estimate from .noise | tt (120 ss_cold, 176 ff_hot) |
-| wakeup | at most 5 µs | 1.69 µs | tt (1.75 ss_cold, 1.64 ff_hot) |
-| wakeup_fast (stretch) | at most 2 µs | 1.75 µs at worst | every corner |
-| active_current | at most 40 µA | 33.0 µA, VDDA and VCCD | tt |
-| sleep_current | at most 1 µA | 0.42 µA, VDDA and VCCD | ff_hot |
-| function_typical | at least 20 dB | 26.7 dB | tt |
-| function_corners | at least 20 dB | 27.4 dB, 28.1 dB | ss_cold, ff_hot |
-| stability | at least 45° | 64.3° | tt (64.6° ss_cold, 64.0° ff_hot) |
-| startup | at most 1 µs | 0.74 µs | tt (0.90 ss_cold, 0.50 ff_hot) |
+| wakeup | at most 5 µs | 1.76 µs | tt (1.87 ss_cold, 1.68 ff_hot) |
+| wakeup_fast (stretch) | at most 2 µs | 1.87 µs at worst | every corner |
+| active_current | at most 40 µA | 38.0 µA, VDDA and VCCD | tt |
+| sleep_current | at most 1 µA | 0.43 µA, VDDA and VCCD | ff_hot |
+| function_typical | at least 20 dB | 28.0 dB | tt |
+| function_corners | at least 20 dB | 27.4 dB, 27.0 dB | ss_cold, ff_hot |
+| stability | at least 45° | 64.4° | tt (64.6° ss_cold, 64.0° ff_hot) |
+| startup | at most 1 µs | 0.68 µs | tt (0.84 ss_cold, 0.51 ff_hot) |
 | startup_current (project) | 0.8 to 1.2 | 1.000 | every corner |
-| ready_after_supply (project) | READY after VDDA at 98% and the bias good | 2.33 µs after | tt (2.43 ss_cold, 2.23 ff_hot) |
-| ready_hold_ramp20, _ramp100, _dip (project) | VOUT within 2 mV while READY is high | 0.004, 0.019 and 1.07 mV | tt (at most 0.039 mV on the ramps and 1.44 mV in the dip, ff_hot) |
-| supply-loss rows (project) | BIAS_OK low without VDDA, asleep without VCCD | BIAS_OK below 0.1 µV, VDDA current at most 0.018 µA without VCCD, drivers 1.9 nA at split supplies | every corner |
-| cutoff_mismatch (project) | mean ± 3σ within 0.92 to 1.08 MHz | mean 1.055 MHz, σ 3.1%, mean ± 3σ 0.955 to 1.154 MHz (30 samples, code 4 of the nominal die) | tt, not met |
-| model_agreement | within ±3% | −0.48%, −0.42%, −0.51% (model bench) | tt, ss_cold, ff_hot |
+| ready_after_supply (project) | READY after VDDA at 98% and the bias good | 0.83 µs after | tt (1.03 ss_cold, 0.73 ff_hot) |
+| ready_hold_ramp20, _ramp100, _dip (project) | VOUT within 2 mV while READY is high | 0.004, 0.36 and 0.79 mV | tt (at most 0.017 mV on the 20 µs ramp, 0.77 mV on the 100 µs ramp and 1.20 mV in the dip, ff_hot) |
+| supply-loss rows (project) | BIAS_OK low without VDDA, asleep without VCCD | BIAS_OK below 2.4 µV, VDDA current at most 0.020 µA without VCCD, drivers 2.7 nA at split supplies | every corner |
+| cutoff_mismatch (project) | mean ± 3σ within 0.92 to 1.08 MHz | 0.906 to 1.085 MHz (30 samples, code 10 of the nominal die) | tt, not met |
+| cutoff_drift_span (project) | at most 6.5% | 5.2% (tt), 9.1% (ss_cold), 9.5% (ff_hot) | not met at ss_cold and ff_hot |
+| cutoff_supply (project) | within ±0.5% | 2.9% (tt), 3.0% (ss_cold), 2.8% (ff_hot) | not met |
+| trim_step (project) | 3.5 to 6.5% between neighbouring codes | 4.2 to 5.5% over all nineteen codes | every corner |
+| cutoff_trimmed_die (project) | every sample within 0.92 to 1.08 MHz | 0.924 to 1.067 MHz (30 samples, each on its own pin code, worst sample 8 on pin code 4) | tt |
+| vcm_range_low, _high, vcm_ready_low, _high (project) | valid within 5 µs of EN, READY after VOUT settles | 3.13 µs at worst, READY at least 1.25 µs after VOUT settles, with VCM at 0.45 VDDA and at VDDA/1.8 | every corner |
+| model_agreement | within ±3% | −0.47%, −0.42%, −0.52% (model bench) | tt, ss_cold, ff_hot |
 | logic_bench, logic_reset | no failures, no unknown output | 0 and 0 (Icarus) | once |
-| flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 ns, no violation | 96.19 ns, 0.155 ns, 0 (routed sequencer, slow and fast corners, 5% derate) | once |
+| flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 ns, no violation | 96.30 ns, 0.156 ns, 0 (routed sequencer, slow and fast corners, 5% derate) | once |
 
 Rows that are not met, and parts not built yet, are listed with their reasons in
 [signoff/pending](signoff/pending).
@@ -66,8 +75,9 @@ Rows that are not met, and parts not built yet, are listed with their reasons in
 
 The project is judged by `signoff`, a tool that this project needs on the machine (it is not part of
 the repository). signoff/core.toml judges the drawn core: DRC, LVS and its peaking on the extracted
-netlist. signoff/gurbq.toml runs the benches in bench/ at every corner on the whole macro, with the
-core extracted and the other blocks as schematics, with fixed-seed mismatch where a row asks for
+netlist. signoff/bias.toml judges the drawn bias the same way, with its start-up as its row.
+signoff/gurbq.toml runs the benches in bench/ at every corner on the whole macro, with the core and
+bias extracted and the other blocks as schematics, with fixed-seed mismatch where a row asks for
 it, and holds each figure to the locked limits in signoff/gurbq.limits.toml. Only a last line
 of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in
 signoff/pending.
@@ -93,14 +103,14 @@ Two targets run outside CI, and their last results are recorded:
 
 ```
 make crossed       # the cutoff over crossed transistor and res/cap corners (doc/notes/trim_range.md)
-make crossings     # each block's bench at six crossed corners (doc/notes/crossings.md)
-make plots         # doc/gurbq_core.png and the datasheet's curves
+make crossings     # each block's bench at fourteen crossed corners (doc/notes/crossings.md)
+make plots         # doc/gurbq_core.png, doc/gurbq_bias.png and the datasheet's curves
 make model-wakeup  # the model's wake-up over every trim code (doc/notes/model_records.md)
 ```
 
 The sequencer runs as its standard-cell netlist in the wake-up, supply and function benches. The
-startup and READY-hold benches clock it for up to 100 µs while the supplies move, and there its RTL
-runs through ngspice's d_cosim with Verilator (bench/seq_rtl.inc), which needs Verilator and a C++
+startup and READY-hold benches clock it for up to 100 µs while the supplies move, and the VCM-range
+bench wakes the macro twice, so there its RTL runs through ngspice's d_cosim with Verilator (bench/seq_rtl.inc), which needs Verilator and a C++
 compiler.
 
 ## Pins
@@ -111,24 +121,24 @@ compiler.
 | VCCD | supply | logic supply, 1.62 to 1.98 V |
 | VIN | input | signal, centred on VCM |
 | VOUT | output | filtered signal to the ADC's sampling input |
-| VCM | input | mid-rail reference, held on VX and VOUT in sleep |
+| VCM | input | reference from 0.45 VDDA to VDDA/1.8, held on VX and VOUT in sleep |
 | EN | input | wake request, asynchronous |
 | CLK | input | sequencer clock, 10 MHz |
 | RST_N | input | asynchronous reset of the sequencer |
-| TRIM[2:0] | input | bias trim code, static |
+| TRIM[2:0] | input | bias trim code, static; pin code k selects internal code 2k + 2 |
 | READY | output | VOUT is valid and the bias is good |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit for each block; gurbq_caps.spice is written by scripts/gen_caps.py |
-| layout/ | the drawing script of gurbq_core (klayout.db), its OTA and capacitor array, and the plot script |
+| spice/ | one hand-written subcircuit for each block; gurbq_caps.spice and gurbq_trim_legs.spice are written by scripts/gen_caps.py and scripts/gen_trim_legs.py |
+| layout/ | the drawing scripts of gurbq_core (klayout.db), its OTA and capacitor array, and of gurbq_bias, and the plot script |
 | rtl/ | the wake-up sequencer |
 | model/ | the real-number model of the macro for chip simulations |
 | flow/ | the OpenROAD flow configuration of the sequencer and its one script |
 | bench/ | ngspice testbenches, their shared fixtures, and measurement fragments in bench/measure/ |
-| scripts/ | the capacitor netlist generator, the standard-cell netlist writer, the crossed-corner sweep and its deck helpers |
-| signoff/ | the macro's configuration (gurbq.toml), the drawn core's (core.toml), the locked limits and the pending list |
+| scripts/ | the capacitor and trim-leg netlist generators, the standard-cell netlist writer, the crossed-corner sweep and its deck helpers |
+| signoff/ | the macro's configuration (gurbq.toml), the drawn core's (core.toml) and bias's (bias.toml), the locked limits and the pending list |
 | doc/ | the datasheet, the design review table, design notes and the datasheet's plots |
 | tests/ | the test runner, its cases and the planted faults |

@@ -3,9 +3,9 @@
 gurbq is a second-order Butterworth gm-C low-pass filter with a 1 MHz cutoff, an analog hard macro
 for SKY130 that sits between a current-sense amplifier and an ADC. It sleeps between conversions
 with its integrator nodes clamped at VCM, wakes from EN in under 2 µs, and raises READY once its
-output is valid. A 3-bit trim, chosen once for each die at 27 C, removes the process spread of the
-cutoff. Over temperature the design holds the cutoff by the inversion levels of its bias and input
-pairs, with no second trim.
+output is valid. A constant-gm bias with nineteen trim codes sets the OTAs' transconductance, and
+the 3-bit TRIM pins select every other code. Over temperature the design holds the cutoff by the
+inversion levels of its bias and input pairs, with no second trim.
 
 ## Block diagram
 
@@ -17,16 +17,17 @@ pairs, with no second trim.
   VOUT ─►└───┬───┘   C1  └───┬───┘      C2
              │IB1            │IB2
          ┌───┴───────────────┴───┐     ┌──────────┐   RUN  ┌───────────┐
-  TRIM ─►│ constant-gm bias,     ├────►│ drivers  │◄───────┤ sequencer ├──► READY
-         │ 7 thermometer legs    │ OK  │ and level├───────►│ (RTL)     │◄── CLK, RST_N
-  EN ───►└───────────────────────┘     │ shifters │BIAS_OK └───────────┘◄── EN
-                                       └──────────┘
+         │ constant-gm bias,     ├────►│ drivers, ├───────►│ sequencer ├──► READY
+         │ 18 trim legs          │ OK  │ shifters │BIAS_OK │ (RTL)     │◄── CLK, RST_N
+  EN ───►└───────────────────────┘     │ decode   │◄───────┤           │◄── EN, TRIM
+                                       └──────────┘ CODE   └───────────┘
 ```
 
 The cutoff is gm/(2π√(C1·C2)) and Q is √(C2/C1) with C2 half of C1 (the ADC input counts in
 C2), so Q is set by the capacitor ratio and the matching of the two OTAs. The drawn core, both OTAs
-and the MIM array, is 142.5 by 101 µm. Beside the bias, a supply-good comparator (gurbq_good)
-holds BIAS_OK low while VDDA is below 1.9 VCM.
+and the MIM array, is 142.5 by 101 µm, and the drawn bias is 68.8 by 115.6 µm. Beside the bias, a
+supply-good comparator (gurbq_good) holds BIAS_OK low while VDDA is below 1.75 VCM or falling
+fast.
 
 ![Drawn core](gurbq_core.png)
 
@@ -39,7 +40,7 @@ holds BIAS_OK low while VDDA is below 1.9 VCM.
 | VCCD | supply | | logic supply |
 | VIN | input | VDDA | signal, centred on VCM |
 | VOUT | output | VDDA | filtered signal to the ADC's sampling input |
-| VCM | input | VDDA | mid-supply reference, held on VX and VOUT in sleep |
+| VCM | input | VDDA | reference, held on VX and VOUT in sleep |
 | EN | input | VCCD | wake request, asynchronous |
 | CLK | input | VCCD | sequencer clock |
 | RST_N | input | VCCD | asynchronous reset of the sequencer, active low |
@@ -54,43 +55,49 @@ holds BIAS_OK low while VDDA is below 1.9 VCM.
 | VCCD | 1.62 | 1.8 | 1.98 | V |
 | Junction temperature | −40 | 27 | 125 | C |
 | CLK frequency | | 10 | | MHz |
-| VCM | | VDDA/2 | | V |
+| VCM | 0.45 VDDA | VDDA/2 | VDDA/1.8 | V |
 | VCM source resistance | | 2 | | kΩ |
 | VIN source resistance | | 1 | | kΩ |
 | Load on VOUT | | 0.5 | | pF |
 
+Over 1.62 to 1.98 V the VCM range is 0.73 to 0.90 V at the low supply and 0.89 to 1.10 V at the
+high one, so a fixed 0.9 V reference lies inside it at every supply. The OTAs hold VOUT at
+VCM + 200 mV down to VDDA = VCM + 0.57 V at ss and −40 C and VCM + 0.70 V at ff and 125 C, so a
+fixed 0.9 V keeps 130 mV and 21 mV of supply in hand at the two corners (doc/notes/vcm_range.md).
+The supply-good comparator holds BIAS_OK low below VDDA = 1.75 VCM, 1.575 V for a fixed 0.9 V.
+A VCM taken from a divider of VDDA moves with the comparator's tap, so the level trip never fires.
+BIAS_OK then rests on the bias's own detector and on the fall detector, which catches fast dips
+only, and on a slow sag READY stays high while the OTAs run out of headroom. READY keeps its
+promise through slow supply events only with VCM from a reference that does not follow VDDA.
+
 ## Electrical characteristics
 
-The figures come from `signoff run signoff/gurbq.toml` in CI on a clean clone of commit 8ce3dc8. The
-core is simulated from its extracted layout and the bias, clamps and drivers from their schematics.
-Typ is the tt corner (1.8 V, 27 C). Min and max are taken over tt, ss_cold (ss, 1.62 V, −40 C, res
-and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap low). The cutoff also spans −40, 27 and
-125 C and 1.62 and 1.98 V at each corner, with the corner's trim code.
+The figures come from `signoff run signoff/gurbq.toml` in CI on a clean clone of commit CIRUN. The
+core and the bias are simulated from their extracted layouts, and the clamps, drivers and
+supply-good comparator from their schematics. Typ is the tt corner (1.8 V, 27 C). Min and max are
+taken over tt, ss_cold (ss, 1.62 V, −40 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and
+cap low). The cutoff also spans −40, 27 and 125 C and 1.62 and 1.98 V at each corner, with the
+corner's trim code.
 
 | Parameter | Conditions | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
-| Cutoff (−3 dB) | every supply and temperature, trim at 27 C | 0.932 | 1.052 | 1.067 | MHz |
-| Passband gain | 10 kHz | −0.047 | −0.046 | −0.045 | dB |
+| Cutoff (−3 dB) | every supply and temperature, trim at 27 C | 0.948 | 0.996 | 1.051 | MHz |
+| Passband gain | 10 kHz | −0.048 | −0.045 | −0.045 | dB |
 | Peaking | above the 10 kHz gain | 0.012 | 0.019 | 0.034 | dB |
-| THD | 100 mVpp, 100 kHz | −75.5 | −74.8 | −74.2 | dBc |
-| Output offset | mismatch, mean ± 3σ, 30 samples at tt | −7.1 | | 6.9 | mV |
+| THD | 100 mVpp, 100 kHz | −76.3 | −74.1 | −74.1 | dBc |
+| Output offset | mismatch, mean ± 3σ, 30 samples at tt | −12.4 | | 11.8 | mV |
 | Output noise | 1 kHz to 10 MHz, estimate from .noise | 120 | 143 | 176 | µVrms |
-| Wake-up | EN to VOUT within 2 mV, 200 mV above VCM | 1.64 | 1.69 | 1.75 | µs |
-| Bias start-up | to within 5% of its final current | 0.50 | 0.74 | 0.90 | µs |
-| Phase margin | smaller of the two loops | 64.0 | 64.3 | 64.6 | ° |
-| Active current | VDDA and VCCD, tt | | 33.0 | | µA |
-| Sleep current | VDDA and VCCD, ff_hot | | | 0.42 | µA |
-| Alias rejection | 4 MHz tone below 200 kHz tone, woken by the sequencer | 26.7 | 26.7 | 28.1 | dB |
+| Wake-up | EN to VOUT within 2 mV, 200 mV above VCM | 1.68 | 1.76 | 1.87 | µs |
+| Bias start-up | to within 5% of its final current | 0.51 | 0.68 | 0.84 | µs |
+| Phase margin | smaller of the two loops | 64.0 | 64.4 | 64.6 | ° |
+| Active current | VDDA and VCCD, tt | | 38.0 | | µA |
+| Sleep current | VDDA and VCCD, ff_hot | | | 0.43 | µA |
+| Alias rejection | 4 MHz tone below 200 kHz tone, woken by the sequencer | 27.0 | 28.0 | 28.0 | dB |
 
-Mismatch moves the cutoff of a die away from its corner's value, and the trim, which is chosen for
-the process corner, does not take it out. At tt the 30-sample run gives a mean of 1.055 MHz and
-σ 3.1%, so mean ± 3σ is 0.955 to 1.154 MHz, beyond the 1.08 MHz limit. This row is open, and so is
-the cutoff at five crossed process and res/cap corners (doc/notes/trim_range.md).
+The offset estimate moved from ±7.1 mV to ±12.4 mV when the ladder added devices ahead of the
+OTAs in the netlist, because the 30 fixed seeds then fall on other draws (doc/notes/offset_sample_spread.md).
 
-The curves below come from `make plots` (scripts/datasheet_plots.py), with the same netlists. The
-cutoff against temperature is taken at 1.8 V with each process corner's own code. It stays within
-1.029 to 1.056 MHz at tt, 0.960 to 1.024 MHz at ss with res and cap high, and 0.945 to 0.991 MHz at
-ff with res and cap low.
+The curves below come from `make plots` (scripts/datasheet_plots.py), PLOTRUN
 
 ![Response at the three corners](response.png)
 
@@ -98,24 +105,56 @@ ff with res and cap low.
 
 ## Trim
 
-TRIM selects how many of seven bias legs are on, so each code raises the bias current by about 1.15
-and the cutoff by about 1.10. Cutoff at 27 C and 1.8 V on the nominal die of each process corner,
-from the trim search of the same run:
+The bias output mirror has a base and eighteen legs, each adding about 7.4% of the current already
+on, so each internal code moves the cutoff by about 5%. The sequencer maps pin code k on TRIM to
+internal code 2k + 2 and drives it on a five-bit bus, and gurbq_drv decodes the bus into eighteen
+thermometer lines. The pins therefore keep eight codes, 10% apart, and two internal codes lie
+beyond each end of the pin range. Cutoff at 27 C and 1.8 V on the nominal die of each process
+corner, from the drift bench of the same run (figures in MHz):
 
-| Code | tt | ss, res and cap high | ff, res and cap low |
-|---|---|---|---|
-| 0 | 0.718 | 0.558 | **0.974** |
-| 1 | 0.790 | 0.615 | 1.067 |
-| 2 | 0.868 | 0.678 | 1.169 |
-| 3 | 0.956 | 0.748 | 1.281 |
-| 4 | **1.052** | 0.826 | 1.404 |
-| 5 | 1.157 | 0.911 | 1.537 |
-| 6 | 1.272 | **1.004** | 1.682 |
-| 7 | 1.397 | 1.106 | 1.838 |
+| Internal code | Pin code | tt | ss, res and cap high | ff, res and cap low |
+|---|---|---|---|---|
+| 0 |  | 0.600 | 0.454 | 0.836 |
+| 1 |  | 0.632 | 0.479 | 0.879 |
+| 2 | 0 | 0.666 | 0.505 | 0.924 |
+| 3 |  | 0.701 | 0.532 | 0.970 |
+| 4 | 1 | 0.738 | 0.561 | **1.019** |
+| 5 |  | 0.777 | 0.592 | 1.070 |
+| 6 | 2 | 0.817 | 0.623 | 1.123 |
+| 7 |  | 0.859 | 0.657 | 1.178 |
+| 8 | 3 | 0.903 | 0.691 | 1.235 |
+| 9 |  | 0.949 | 0.727 | 1.294 |
+| 10 | 4 | **0.996** | 0.765 | 1.355 |
+| 11 |  | 1.045 | 0.803 | 1.418 |
+| 12 | 5 | 1.095 | 0.844 | 1.483 |
+| 13 |  | 1.147 | 0.885 | 1.550 |
+| 14 | 6 | 1.201 | 0.928 | 1.618 |
+| 15 |  | 1.257 | 0.973 | 1.689 |
+| 16 | 7 | 1.314 | **1.018** | 1.762 |
+| 17 |  | 1.373 | 1.066 | 1.836 |
+| 18 |  | 1.433 | 1.114 | 1.912 |
 
-Figures are in MHz. The code in bold is the one a search aimed at 1.012 MHz chooses. The target
-sits above 1 MHz because the cutoff of a code falls further over temperature and supply than it
-rises. Choose the code once for each die at 27 C and hold it on TRIM.
+The code in bold is the one that the corner's search, aimed at 1.012 MHz, chooses. Every step
+between neighbouring codes lies between 4.2% and 5.5% (row trim_step, 3.5 to 6.5%).
+
+The code is chosen at 27 C and 1.8 V, and the specification's cutoff row holds each process
+corner's nominal die on its corner's code. The table below gives that die's window over −40 to
+125 C and 1.62 to 1.98 V, relative to its own cutoff at 27 C and 1.8 V (drift bench):
+
+| Corner | Code | Lowest | Highest | Span | 1.98 V less 1.62 V at 27 C |
+|---|---|---|---|---|---|
+| tt | 10 | −3.9% | +1.3% | 5.2% | 2.9% |
+| ss_cold | 16 | −6.9% | +2.3% | 9.1% | 3.0% |
+| ff_hot | 4 | −6.4% | +3.1% | 9.5% | 2.8% |
+
+The span is met at tt only against the 6.5% that we aim for, and the supply share is far from
+0.5% (doc/notes/cutoff_drift_span.md). Mismatch moves a die away from its corner's cutoff. With the
+corner's code at tt, the 30-sample run gives mean ± 3σ of 0.906 to 1.085 MHz, beyond the limits.
+A die that takes its own pin code at 27 C and 1.8 V, by the same search, stays inside 0.92 to
+1.08 MHz at every supply and temperature. In the trimmed bench's 30 samples at tt the lowest
+reading was 0.924 MHz (sample 8 on pin code 4, at −40 C and 1.62 V) and the highest
+1.067 MHz, and the samples took pin codes 3 to 5. Choose the code once for each die at 27 C and
+1.8 V and hold it on TRIM.
 
 ## Wake-up
 
@@ -125,30 +164,54 @@ raises READY. READY falls at once with EN or with BIAS_OK.
 
 | Event | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| EN to RUN | 0.62 | 0.62 | 0.52 | µs |
-| EN to VOUT within 2 mV | 1.69 | 1.75 | 1.64 | µs |
-| EN to READY | 3.02 | 3.02 | 2.92 | µs |
-| VX against VCM when the clamps open | 5.9 | 6.9 | 5.0 | mV |
+| EN to RUN | 0.62 | 0.72 | 0.62 | µs |
+| EN to VOUT within 2 mV | 1.76 | 1.87 | 1.68 | µs |
+| EN to READY | 3.02 | 3.12 | 3.02 | µs |
+| VX against VCM when the clamps open | 5.7 | 9.6 | 5.5 | mV |
+
+The wake-up plot below comes from the same `make plots` run as the curves above.
 
 ![Wake-up at tt](wakeup.png)
 
-READY also holds its promise while the supply moves. gurbq_good compares VDDA with VCM and holds
-BIAS_OK low while VDDA is below 1.9 VCM, so on a ramp of VDDA with EN high, or through a dip, the
-sequencer starts its count again once the supply is back. On 20 µs and 100 µs ramps and through a
-dip of VDDA to 0 V with VCCD held, VOUT stays within 2 mV of its final value while READY is high
-(doc/notes/ready_on_supply_events.md). This needs VCM from a reference that does not follow VDDA
-down. Without VDDA, BIAS_OK and READY are low. Without VCCD, the macro sleeps with its clamps on.
+READY also holds its promise while the supply moves. gurbq_good compares a tap of VDDA with VCM
+and holds BIAS_OK low while VDDA is below 1.75 VCM. A second comparator holds it low while the tap
+falls below a copy of itself filtered over about 1 µs, which catches a fast dip long before the
+level trip. On a ramp of VDDA with EN high, or through a dip, the sequencer starts its count again
+once the supply is back. On 20 µs and 100 µs ramps and through a dip of VDDA to 0 V with VCCD held,
+VOUT stays within 2 mV of its final value while READY is high (rows ready_hold_ramp20,
+ready_hold_ramp100 and ready_hold_dip, at most 0.017, 0.77 and 1.20 mV). This needs VCM from a reference that does not follow
+VDDA down. Without VDDA, BIAS_OK and READY are low. Without VCCD, the macro sleeps with its clamps
+on.
+
+At both ends of the VCM range, with VIN 200 mV above VCM, READY rises after VOUT is within 2 mV,
+and both happen within 5 µs of EN (rows vcm_range_low, vcm_range_high, vcm_ready_low and
+vcm_ready_high). READY rises at 3.03 to 3.13 µs, and VOUT has settled 1.25 to 1.34 µs before it.
+On a supply ramp with EN high, READY rises 0.73 to 1.03 µs after VDDA has reached 98% and the
+bias is good (row ready_after_supply).
 
 ## Supply current
 
-| Mode | Supply | tt | ff_hot | Unit |
-|---|---|---|---|---|
-| Sleep | VDDA | 0.0002 | 0.016 | µA |
-| Sleep | VCCD | 0.092 | 0.404 | µA |
-| Active | VDDA | 30.8 | 34.2 | µA |
-| Active | VCCD | 2.2 | 3.7 | µA |
+| Mode | tt | ff_hot | Unit |
+|---|---|---|---|
+| Sleep, VDDA and VCCD | 0.090 | 0.427 | µA |
+| Active, VDDA and VCCD | 38.0 | 50.7 | µA |
+| Active, VCCD alone | 2.2 | 3.8 | µA |
 
-Both modes are measured with CLK running.
+Both modes are measured with CLK running. The specification's 40 µA holds at tt. The active
+current rises with the trim code and with temperature, and over the crossed corners of
+`make crossings` it reaches CROSSMAX.
+
+## Bias layout
+
+gurbq_bias is drawn by layout/gurbq_bias.py and judged by signoff/bias.toml (DRC with no errors,
+LVS matched, and the bias start-up as its own row). It is 68.8 by 115.6 µm (7954 µm²). The
+multiplier's PMOS mirror and the output base fingers share four rows in a common centroid, the
+1:4 NMOS pair has its reference device in the middle with dummies at the ends, the resistor is
+four equal res_high_po segments with a dummy segment at each end, and each trim leg sits beside
+its switches. Magic extracts about 1.07 pF of wiring. On the drawn bias the start-up at code 10
+takes 0.70 µs at tt, 0.80 µs at ss_cold and 0.58 µs at ff_hot (`signoff run signoff/bias.toml`).
+
+![Drawn bias](gurbq_bias.png)
 
 ## Model
 
@@ -161,7 +224,7 @@ builds it alone) and connect the pins by name:
 
 ```systemverilog
 gurbq_model #(
-  .GM1(26.9e-6), .GM2(26.9e-6), .C1(6.03e-12), .C2(3.03e-12)   // tt, from the model bench
+  .GM1(25.5e-6), .GM2(25.5e-6), .C1(6.03e-12), .C2(3.03e-12)   // tt, from the model bench
 ) filter (
   .VDDA(vdda), .VIN(vin), .VCM(vcm), .VOUT(vout),
   .EN(en), .CLK(clk), .RST_N(rst_n), .TRIM(trim), .READY(ready)
@@ -169,19 +232,20 @@ gurbq_model #(
 ```
 
 VDDA, VIN, VCM and VOUT are `real` volts. The model integrates with a fixed step of 0.1 ns (STEP),
-so 1 µs of simulation costs 10,000 steps. BIAS_OK stays low while VDDA is below BIAS_LEVEL or TRIM
-is unknown. The model does not carry supply ramps, mismatch or noise.
+so 1 µs of simulation costs 10,000 steps. BIAS_OK stays low while VDDA is below BIAS_LEVEL or
+GOOD_RATIO times VCM, or while the code is unknown. Each internal code steps gm by GM_STEP and the
+currents by CURRENT_STEP from CODE_REFERENCE, the code at which GM1 to C2 were measured. The model does not carry supply ramps, mismatch or noise.
 
 The parameters of each corner come from the model bench (bench/model.py), which measures the
 extracted core in place at that corner and trim code. It then runs the model and compares its
 cutoff with the transistors' (`signoff sim signoff/gurbq.toml model`, on the tree of this
 datasheet):
 
-| Corner | Code | GM1, GM2 | C1 | C2 | Transistors | Model | Difference |
+| Corner | Internal code | GM1, GM2 | C1 | C2 | Transistors | Model | Difference |
 |---|---|---|---|---|---|---|---|
-| tt | 4 | 26.9 µS | 6.03 pF | 3.03 pF | 1.0525 MHz | 1.0475 MHz | −0.48% |
-| ss_cold | 6 | 29.4 µS | 6.82 pF | 3.40 pF | 1.0099 MHz | 1.0057 MHz | −0.42% |
-| ff_hot | 0 | 22.4 µS | 5.31 pF | 2.70 pF | 1.0028 MHz | 0.9977 MHz | −0.51% |
+| tt | 10 | 25.5 µS | 6.03 pF | 3.03 pF | 0.9958 MHz | 0.9911 MHz | −0.47% |
+| ss_cold | 16 | 29.4 µS | 6.82 pF | 3.40 pF | 1.0102 MHz | 1.0060 MHz | −0.42% |
+| ff_hot | 4 | 23.5 µS | 5.31 pF | 2.70 pF | 1.0508 MHz | 1.0454 MHz | −0.52% |
 
-The specification allows ±3%. The model's wake-up time over all eight trim codes is in
-doc/notes/model_records.md (`make model-wakeup`).
+The specification allows ±3%. The model's wake-up time over the trim codes is in
+doc/notes/model_records.md (`make model-wakeup`), recorded before the nineteen-code ladder.

@@ -63,34 +63,35 @@ does not follow VDDA.
 
 ## Results
 
-bench/vcm_range.sp wakes the macro through the sequencer's standard-cell netlist at each end of
-the range, with VIN 200 mV above VCM and VCM through 2 kΩ. It prints t_valid_us, the later of READY
-rising and VOUT entering 2 mV of its final value, after EN (bench/measure/valid.inc).
-`signoff sim CONFIG vcm_range --corner C --samples 0`, with the vcm_range bench and row added to a
-copy of signoff/gurbq.toml, extracted core, bias, clamps and drivers as schematics:
+bench/vcm_low.sp and bench/vcm_high.sp wake the macro through the sequencer's RTL (d_cosim) with
+VCM at each end of the range, VIN 200 mV above VCM and VCM through 2 kΩ, and print t_valid_us, the
+later of READY rising and VOUT entering 2 mV of its final value, after EN (bench/measure/valid.inc),
+and ready_margin_us, READY less the settling time. Each end is a deck of its own: with both ends
+as two transients of one deck, the second settled about 1.8 µs later than the first at either end,
+and READY rose before VOUT settled. `signoff sim signoff/gurbq.toml vcm_low vcm_high --samples 0`,
+core and bias extracted, clamps, drivers and supply-good comparator as schematics:
 
-| Corner | VCM, low end | t_valid_us | VCM, high end | t_valid_us | Settling (low, high) |
-|---|---|---|---|---|---|
-| tt | 0.810 V | 3.025 | 1.000 V | 3.025 | 1.71, 1.71 µs |
-| ss_cold | 0.729 V | 3.225 | 0.900 V | 3.225 | 1.83, 1.79 µs |
-| ff_hot | 0.891 V | 2.925 | 1.100 V | 2.925 | 1.59, 1.58 µs |
+| Corner | VCM, low end | t_valid_us | Settling | VCM, high end | t_valid_us | Settling |
+|---|---|---|---|---|---|---|
+| tt | 0.810 V | 3.03 | 1.76 µs | 1.000 V | 3.03 | 1.76 µs |
+| ss_cold | 0.729 V | 3.13 | 1.87 µs | 0.900 V | 3.13 | 1.83 µs |
+| ff_hot | 0.891 V | 3.03 | 1.69 µs | 1.100 V | 3.03 | 1.68 µs |
 
-READY sets the figure at every end. The rows that rest on gurbq_good, from the same kind of run
-(the Before column is the datasheet's, at tt, ss_cold and ff_hot):
+READY sets the figure at every end and rises at least 1.25 µs after VOUT has settled. The rows
+that rest on gurbq_good, from `signoff run signoff/gurbq.toml` on commit 8401e58 with the same
+comparator:
 
-| Row | tt | ss_cold | ff_hot | Before |
+| Row | tt | ss_cold | ff_hot | Before (trip at 1.9 VCM) |
 |---|---|---|---|---|
-| ready_hold_dip | 0.92 mV | 1.04 mV | 1.29 mV | 1.07, 1.11, 1.44 mV |
-| ready_hold_ramp20 | 0.005 mV | 0.007 mV | 0.014 mV | 0.004, 0.009, 0.012 mV |
-| ready_hold_ramp100 | | | 0.62 mV | 0.039 mV at ff_hot |
+| ready_hold_dip | 0.79 mV | 0.81 mV | 1.20 mV | 1.07, 1.11, 1.44 mV |
+| ready_hold_ramp20 | 0.004 mV | 0.009 mV | 0.017 mV | 0.004, 0.009, 0.012 mV |
+| ready_hold_ramp100 | 0.36 mV | 0.32 mV | 0.77 mV | 0.019, 0.013, 0.039 mV |
 | ready_after_supply | 0.83 µs | 1.03 µs | 0.73 µs | 2.33, 2.43, 2.23 µs |
 | sleep_current | | | 0.43 µA | 0.42 µA |
-| active_current | 33.5 µA | | | 33.0 µA |
-| supply-loss rows, worst | BIAS_OK 0.16 µV, 0.003 µA, 0.20 nA | BIAS_OK 0.01 µV, 0.003 µA, 0.19 nA | BIAS_OK 0.06 µV, 0.020 µA, 2.7 nA | below 0.1 µV, 0.018 µA, 1.9 nA |
+| active_current | 38.0 µA | | | 33.0 µA |
 
 READY now rises earlier on a supply ramp, and VOUT moves more after it, but both rows keep their
-margins. On the 100 µs ramp at ff_hot READY rises at 1.80 V, where VOUT is still 0.6 mV from its
-1.98 V value. The dips improve at every corner because the fall comparator, not the level trip,
-now drops READY, at 1.68, 1.49 and 1.85 V of VDDA. The second comparator adds 0.5 µA to the active
-current at tt. The bias changed between these runs, and their trim searches chose codes 3 or 4 at tt, 6 or 7 at
-ss_cold and 0 or 1 at ff_hot, where the datasheet has 4, 6 and 0.
+margins. The dips improve at every corner because the fall comparator, not the level trip, now
+drops READY. The second comparator adds about 0.5 µA to the active current at tt. Most of the rise
+of the active current comes from the bias, whose multiplier now carries twice the base current
+(doc/notes/trim_ladder.md).
