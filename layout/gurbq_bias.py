@@ -8,7 +8,7 @@ from layers import (LI, LICON, LVTN, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, P
 from ota import HEAD, HEAD_GAP, IMPLANT, LICON_SPACE, MCON_SPACE, SD, bar, closing, cuts, snap, strip, tap
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
-from gen_trim_legs import LENGTHS_UM, WIDTHS_UM  # noqa: E402
+from gen_trim_legs import LENGTHS_UM, SERIES, WIDTHS_UM  # noqa: E402
 
 RPM = (86, 20)
 POLY_RESISTOR = (66, 13)
@@ -264,17 +264,24 @@ class Stack:
 
     def __init__(self, first):
         self.indices = range(first, min(first + STACK, LEGS))
-        span = 2 * max(LENGTHS_UM[index] for index in self.indices) + 3 * SD
+        span = max(leg_span(index) for index in self.indices)
         self.centre = snap(LEG_NTAP + TAP_SIZE + TAP_GAP + span / 2)
         self.far_ntap = snap(self.centre + span / 2 + TAP_GAP)
         self.well = self.far_ntap + TAP_SIZE + 0.5
         self.bank = self.well + 1.2
 
 
+def leg_span(index):
+    """Length of a leg's diffusion, its two outputs and, for a long leg, their inner nodes."""
+    gates = 2 * SERIES[index]
+    return gates * LENGTHS_UM[index] + (gates + 1) * SD
+
+
 def draw_leg(cell, stack, index, base, up):
-    length = LENGTHS_UM[index]
+    length, series = LENGTHS_UM[index], SERIES[index]
     line, inverted, gate = f"TH{index}", f"thb{index}", f"gl{index}"
-    fingers = [(length, WIDTHS_UM[index])] * 2
+    fingers = [(length, WIDTHS_UM[index])] * (2 * series)
+    outputs = ["IB1", "VDDA", "IB2"] if series == 1 else ["IB1", None, "VDDA", None, "IB2"]
     parts = [
         well_tap(cell, LEG_PTAP, base, up, "VSSA", PSDM),
         mos(cell, LEG_INVERTER_N, base, up, [LEG_SWITCH], [inverted, "VSSA"], [line], NSDM),
@@ -282,8 +289,7 @@ def draw_leg(cell, stack, index, base, up):
         mos(cell, LEG_SWITCHES_P, base, up, [LEG_SWITCH, LEG_PULL_UP, LEG_SWITCH], [inverted, "VDDA", gate, "pg"],
             [line, line, inverted], PSDM),
         well_tap(cell, LEG_NTAP, base, up, "VDDA", NSDM),
-        mos(cell, snap(stack.centre - (2 * length + 3 * SD) / 2), base, up, fingers, ["IB1", "VDDA", "IB2"],
-            [gate, gate], PSDM),
+        mos(cell, snap(stack.centre - leg_span(index) / 2), base, up, fingers, outputs, [gate] * len(fingers), PSDM),
         well_tap(cell, stack.far_ntap, base, up, "VDDA", NSDM),
     ]
     return [terminal for found, _ in parts for terminal in found]

@@ -7,12 +7,14 @@ from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
-from decks import PROCESSES, inline, model_header, ngspice  # noqa: E402
+from decks import PROCESSES, SPICEINIT, inline, model_header, ngspice  # noqa: E402
 import crossed_corners  # noqa: E402
 CASES = os.path.join(ROOT, "tests", "cases")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)")
 EXPECT = re.compile(r"^\*\s*expect\s+(\S+)\s+(\S+)(?:\s+(\S+))?")
-KNOWN_MISSES = set()
+# With the kit's HSPICE-compatible evaluation, which the sign-off's simulations use, the two-finger
+# pair of doc/notes/kit_lvt_bin_125c.md loads at 125 C, so that case no longer finds a fault.
+KNOWN_MISSES = {"device check of nfet_01v8_lvt w=4.7 l=4.4 nf=2"}
 DEVICE = re.compile(r"^X\S+\s+(?:\S+\s+){4}sky130_fd_pr__(\w*fet\w*)\s+(.*)$")
 TEMPERATURES = (-40, 125)
 
@@ -86,7 +88,7 @@ def device_loads(geometry):
                 f"VD d 0 {0.9 * sign}",
                 f"VG g 0 {0.7 * sign}",
                 ".control", "op", "print i(VD)", ".endc", ".end", ""])
-            done = ngspice(deck, timeout=120)
+            done = ngspice(deck, timeout=120, spiceinit=SPICEINIT)
             if done is None or not re.search(r"^i\(vd\)\s*=", done.stdout, re.M | re.I):
                 problems.append(f"{process} at {temperature} C")
     return not problems, "no valid model at " + ", ".join(problems)
@@ -128,7 +130,10 @@ def main():
     results += sweep_cases()
 
     # DEVICE MODELS
-    # A geometry known to lack a model at 125 C must be caught, or the device check itself is broken.
+    # A geometry known to lack a model must be caught, or the device check itself is broken.
+    caught, _ = device_loads(("pfet_01v8", "1.0", "6.26", "1"))
+    results.append(("device check of pfet_01v8 w=1.0 l=6.26 nf=1", not caught,
+                    "it passed a geometry whose Pclm is negative at ss"))
     caught, _ = device_loads(("nfet_01v8_lvt", "4.7", "4.4", "2"))
     results.append(("device check of nfet_01v8_lvt w=4.7 l=4.4 nf=2", not caught,
                     "it passed a geometry that has no model at 125 C"))

@@ -9,3 +9,8 @@ cutoffs of that run were computed with a negative saturation velocity.
 Fix: the pair is one finger of w=4.7 l=4.4, whose bin is valid from −40 to 125 C. The test suite now
 loads every MOSFET geometry of spice/ at −40 and 125 C in tt, ss, ff, sf and fs, and checks that it
 still catches the old two-finger pair.
+
+The test suite now loads each geometry with the kit's HSPICE-compatible evaluation
+(`set ngbehavior=hsa`), as the sign-off's simulations do. There the two-finger pair loads at 125 C,
+so that case stays in as a listed miss, and a 1 µm pfet 6.26 µm long, whose Pclm is negative at ss
+in that evaluation, is the case that the check must catch (doc/notes/trim_ladder.md).

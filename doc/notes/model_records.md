@@ -8,9 +8,9 @@ at ± its tail current and passed through a first-order lag that gives the phase
 - C2 dVOUT/dt = I2 − go2 (VOUT − VCM) + CF dVIN/dt
 
 and both nodes sit at VCM while RUN is low. BIAS_OK rises T_BIAS after EN while VDDA is above
-BIAS_LEVEL and above 1.9 VCM (the supply-good of gurbq_good), and the OTAs have no current before
-it. A trim code away from the measured one scales the currents by 1.15 and gm by 1.10 per step. rtl/gurbq_seq.sv runs beside the equations and gives
-RUN and READY.
+BIAS_LEVEL and above 1.75 VCM (the level trip of gurbq_good), and the OTAs have no current before
+it. rtl/gurbq_seq.sv runs beside the equations and gives RUN, READY and the internal code, and an
+internal code away from the measured one scales the currents by 1.075 and gm by 1.05 per code.
 
 ## Parameters from the transistors
 
@@ -34,39 +34,39 @@ first OTA's input pair also couples VIN to VOUT with about 54 fF. A linear analy
 admittances, in a one-off script, puts the model's cutoff 3.5 to 5.1% high with the netlist's capacitors and without CF,
 and 1.3 to 1.4% high with the in-place capacitances and without CF.
 
-Run with `signoff sim` on the extracted core, the other blocks as schematics, one ngspice thread,
-the bench takes 24 to 26 s at each corner:
+From `signoff run signoff/gurbq.toml` on commit 8401e58, core and bias extracted, the other blocks
+as schematics:
 
-| Corner | Code | Transistors | Model | Error |
+| Corner | Internal code | Transistors | Model | Error |
 |---|---|---|---|---|
-| tt | 4 | 1.0525 MHz | 1.0475 MHz | −0.48% |
-| ss_cold | 6 | 1.0099 MHz | 1.0057 MHz | −0.42% |
-| ff_hot | 0 | 1.0028 MHz | 0.9977 MHz | −0.51% |
+| tt | 10 | 0.9958 MHz | 0.9911 MHz | −0.47% |
+| ss_cold | 16 | 1.0102 MHz | 1.0060 MHz | −0.42% |
+| ff_hot | 4 | 1.0508 MHz | 1.0454 MHz | −0.52% |
 
-The transistors' figure at tt equals the ac bench's (1.0525 MHz). On an ideal Butterworth
+The transistors' figure at tt equals the ac bench's (0.9958 MHz). On an ideal Butterworth
 (25 µS, no lag, conductance or coupling) the model bench's search gives 1.0004 MHz against
 1.0000 MHz, and with a 10 ns lag on the first OTA 1.0422 MHz against 1.0419 MHz from the transfer
 function.
 
 ## Wake-up over the trim codes at tt
 
-`make model-wakeup` runs the model bench at tt, then the model from its figures at all eight codes
+`make model-wakeup` runs the model bench at tt, then the model from its figures at every pin code
 (bench/model_wakeup_tb.sv), with the input 200 mV above VCM and a 10 MHz clock. Wake-up is EN to
-VOUT within 2 mV of its final value, as in the wakeup bench.
+VOUT within 2 mV of its final value, as in the wakeup bench. Run on the tree of commit c4bd903:
 
-| Trim code | Wake-up | READY |
-|---|---|---|
-| 0 | 2.25 µs | 3.03 µs |
-| 1 | 2.08 µs | 3.03 µs |
-| 2 | 1.94 µs | 3.03 µs |
-| 3 | 1.80 µs | 3.03 µs |
-| 4 | 1.69 µs | 3.03 µs |
-| 5 | 1.58 µs | 3.03 µs |
-| 6 | 1.48 µs | 3.03 µs |
-| 7 | 1.40 µs | 3.03 µs |
+| Trim code | Internal code | Wake-up | READY |
+|---|---|---|---|
+| 0 | 2 | 2.37 µs | 3.03 µs |
+| 1 | 4 | 2.19 µs | 3.03 µs |
+| 2 | 6 | 2.03 µs | 3.03 µs |
+| 3 | 8 | 1.88 µs | 3.03 µs |
+| 4 | 10 | 1.75 µs | 3.03 µs |
+| 5 | 12 | 1.64 µs | 3.03 µs |
+| 6 | 14 | 1.53 µs | 3.03 µs |
+| 7 | 16 | 1.44 µs | 3.03 µs |
 
-The wakeup bench on transistors gave 1.69 µs and READY at 3.03 µs at tt on code 4 when this was
-recorded, so the model's figure at the measured code agrees. Away from code 4 the figures rest on
-the fixed steps above and on a bias start-up that does not change with the code, which we have not
-checked on transistors. READY comes from the sequencer's clocks alone, so its margin over the output
-shrinks to 0.78 µs at code 0.
+The wakeup bench on transistors gave 1.76 µs and READY at 3.02 µs at tt on internal code 10 in the
+same sign-off run, so the model's figure at the measured code agrees. Away from code 10 the figures
+rest on the fixed steps above and on a bias start-up that does not change with the code, which we
+have not compared with the transistors code by code. READY comes from the
+sequencer's clocks alone, so its margin over the output shrinks to 0.66 µs at pin code 0.

@@ -61,3 +61,12 @@ ss_cold and ff_hot windows inside 0.92 to 1.08 MHz with margin (2.5 µm put ss_c
 XR1 is drawn as four segments with a dummy at each end. Each segment's contact heads add to R, so
 the schematic with one resistor gave 5.5% more current than the drawn bias. The schematic now has
 the four segments, and its code 10 current agrees with the drawn bias within 0.2%.
+
+## Legs without a valid model at ss
+
+With the kit's HSPICE-compatible evaluation, which the sign-off's simulations use, a 1 µm pfet 5.82
+to 6.72 µm long (legs 0 to 2) gets a negative Pclm at ss. The sign-off's simulations skip the
+model check and ran with it, and `make crossed`, which keeps the check, stopped at every ss point.
+Legs longer than 5.5 µm are now two devices of half the length in series, and the device check of
+`make test` loads every geometry in that evaluation. The drawn bias's current at code 10 at ss_cold
+moved from 2.28 to 2.31 µA with the fix.
