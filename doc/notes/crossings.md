@@ -78,3 +78,25 @@ slower comparator let VOUT move 2.23 mV while READY was high on the VDDA dip at 
 (`signoff sim signoff/gurbq.toml ready_dip --corner ss_cold`), against 1.11 mV before and the 2 mV
 row. The tail was put back to w = 0.84, l = 8; the supply current at the hot crossings stays
 listed as active_current_hot_crossings. A fix has to come from the OTAs' and the bias's share.
+
+
+## With the nineteen-code bias
+
+The trim ladder, the drawn bias and the second supply-good comparator changed the bias currents
+and the codes, and sf and fs are now also run with res and cap at both ends. `make crossings`
+(bench/crossings.toml, core and bias extracted, no mismatch) on commit c4bd903, with ss_cold_lowrc
+run again on commit 3de94e5 after the three longest trim legs were split (the others have no ss
+devices). The supply-good trip stood at 1.85 VCM for part of this run, and no figure below depends
+on it.
+
+| Corner | Internal code | Bias start (startup) | Final current against the operating point | Bias start at code 10 (bias), BIAS_OK after it | Clamp resistance | OTA gm at VCM − 50 mV, VCM + 210 mV | Tail, pair margin | Wake-up, READY | Active current | Sleep current |
+|---|---|---|---|---|---|---|---|---|---|---|
+CROSS_ROWS
+
+Every block works at every crossing, and the rows that these benches carry are met there:
+startup (0.84 µs at worst, ff_hot_highrc), wakeup (2.11 µs at worst, sf_hot_highrc), sleep_current
+(0.21 µA at worst) and startup_current. The stretch row wakeup_fast misses at SLOW_WAKE. The active
+current reaches 47.6 µA at sf_hot_highrc, where the top code meets 125 C. The specification states
+40 µA at typical only, where it is 38.0 µA, so this gates nothing, and it stays listed as
+active_current_hot_crossings. Against the first crossings above, the multiplier now carries twice
+the base current (about 3.5 µA at tt) and the second comparator adds about 0.5 µA.

@@ -44,3 +44,33 @@ shrink by a few percent. Both are open in signoff/pending.
 
 The sweep of the first landing (schematic with wire-load estimates and the longer resistor) had
 four misses, with fs and high res and cap low on code 6 rather than high on code 7.
+
+## With the nineteen-code ladder
+
+The same sweep on commit 3de94e5 (`make crossed`, core and bias extracted, the other blocks as
+schematics), where pin code k selects internal code 2k + 2 and the internal codes step the cutoff
+by about 5%:
+
+| Transistors | res and cap | Pin code (internal) | Lowest MHz | Highest MHz |
+|---|---|---|---|---|
+| tt | low | 1 (4) | 1.0010 | 1.0821, outside |
+| tt | typical | 4 (10) | 0.9617 | 1.0100 |
+| tt | high | 7 (16) | 0.9284 | 1.0216 |
+| ss | low | 0 (2) | 0.9357 | 1.0271 |
+| ss | typical | 4 (10) | 0.9876 | 1.0426 |
+| ss | high | 7 (16) | 0.9459 | 1.0486 |
+| ff | low | 1 (4) | 0.9661 | 1.0463 |
+| ff | typical | 4 (10) | 0.9352 | 0.9779 |
+| ff | high | 7 (16) | 0.9091 | 0.9950, outside |
+| sf | low | 1 (4) | 0.9956 | 1.0795 |
+| sf | typical | 4 (10) | 0.9606 | 1.0075 |
+| sf | high | 7 (16) | 0.9270 | 1.0155 |
+| fs | low | 0 (2) | 0.9076 | 0.9964, outside |
+| fs | typical | 4 (10) | 0.9601 | 1.0133 |
+| fs | high | 7 (16) | 0.9237 | 1.0283 |
+
+Three pairs miss, against five before. tt with res and cap low reaches 1.082 MHz on pin code 1,
+and ff with res and cap high and fs with res and cap low fall to 0.909 and 0.908 MHz. The misses
+come from the 10% steps of the pin codes together with drift windows of 9 to 10% at the codes far
+from the flattest one (doc/notes/cutoff_drift_span.md). The internal codes between the pin codes,
+and the two beyond each end, are for the on-chip search.
