@@ -97,7 +97,10 @@ corner's trim code.
 The offset estimate moved from ±7.1 mV to ±12.4 mV when the ladder added devices ahead of the
 OTAs in the netlist, because the 30 fixed seeds then fall on other draws (doc/notes/offset_sample_spread.md).
 
-The curves below come from `make plots` (scripts/datasheet_plots.py), PLOTRUN
+The curves below come from `make plots` (scripts/datasheet_plots.py) on commit 1e41d04, with the
+same netlists. The cutoff against temperature is taken at 1.8 V with each process corner's own pin
+code. It stays within 0.980 to 0.997 MHz at tt, 0.970 to 1.034 MHz at ss with res and cap high, and
+0.981 to 1.032 MHz at ff with res and cap low.
 
 ![Response at the three corners](response.png)
 
@@ -199,7 +202,8 @@ bias is good (row ready_after_supply).
 
 Both modes are measured with CLK running. The specification's 40 µA holds at tt. The active
 current rises with the trim code and with temperature, and over the crossed corners of
-`make crossings` it reaches CROSSMAX.
+`make crossings` it reaches 47.6 µA at sf, 125 C, 1.62 V with res and cap high, on internal code 16
+(doc/notes/crossings.md).
 
 ## Bias layout
 

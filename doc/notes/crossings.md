@@ -91,12 +91,26 @@ on it.
 
 | Corner | Internal code | Bias start (startup) | Final current against the operating point | Bias start at code 10 (bias), BIAS_OK after it | Clamp resistance | OTA gm at VCM − 50 mV, VCM + 210 mV | Tail, pair margin | Wake-up, READY | Active current | Sleep current |
 |---|---|---|---|---|---|---|---|---|---|---|
-CROSS_ROWS
+| ss_cold_lowrc | 2 | 0.52 µs | 1.000 | 0.62 µs, 0.28 µs | 712 Ω | 1.001, 0.999 | 77 mV, 162 mV | 2.02 µs, 3.12 µs | 28.2 µA | 0.057 µA |
+| ff_hot_highrc | 16 | 0.84 µs | 1.000 | 0.79 µs, 0.27 µs | 467 Ω | 1.000, 0.993 | 140 mV, 330 mV | 1.92 µs, 3.12 µs | 45.6 µA | 0.207 µA |
+| sf_cold | 10 | 0.64 µs | 1.000 | 0.65 µs, 0.14 µs | 162 Ω | 0.998, 1.007 | 275 mV, 281 mV | 1.84 µs, 3.02 µs | 34.1 µA | 0.089 µA |
+| sf_hot | 10 | 0.59 µs | 1.000 | 0.60 µs, 0.30 µs | 455 Ω | 1.000, 0.983 | 145 mV, 131 mV | 1.91 µs, 3.12 µs | 45.2 µA | 0.105 µA |
+| fs_cold | 10 | 0.65 µs | 1.000 | 0.66 µs, 0.15 µs | 227 Ω | 0.998, 1.007 | 228 mV, 562 mV | 1.84 µs, 3.02 µs | 33.0 µA | 0.095 µA |
+| fs_hot | 10 | 0.60 µs | 1.000 | 0.61 µs, 0.32 µs | 699 Ω | 1.001, 0.990 | 98 mV, 409 mV | 1.97 µs, 3.23 µs | 44.6 µA | 0.165 µA |
+| sf_cold_lowrc | 4 | 0.50 µs | 1.000 | 0.58 µs, 0.14 µs | 162 Ω | 0.998, 1.007 | 275 mV, 281 mV | 1.83 µs, 3.02 µs | 34.4 µA | 0.091 µA |
+| sf_cold_highrc | 16 | 0.76 µs | 1.000 | 0.71 µs, 0.14 µs | 162 Ω | 0.998, 1.007 | 275 mV, 281 mV | 1.78 µs, 3.02 µs | 36.1 µA | 0.092 µA |
+| sf_hot_lowrc | 4 | 0.28 µs | 1.000 | 0.28 µs, 0.30 µs | 455 Ω | 1.000, 0.983 | 145 mV, 131 mV | 1.82 µs, 3.12 µs | 46.8 µA | 0.105 µA |
+| sf_hot_highrc | 16 | 0.81 µs | 1.000 | 0.77 µs, 0.30 µs | 455 Ω | 1.000, 0.983 | 145 mV, 131 mV | 2.11 µs, 3.23 µs | 47.6 µA | 0.104 µA |
+| fs_cold_lowrc | 4 | 0.50 µs | 1.000 | 0.59 µs, 0.15 µs | 227 Ω | 0.998, 1.007 | 228 mV, 562 mV | 1.83 µs, 3.02 µs | 33.6 µA | 0.095 µA |
+| fs_cold_highrc | 16 | 0.76 µs | 1.000 | 0.73 µs, 0.15 µs | 227 Ω | 0.998, 1.007 | 228 mV, 562 mV | 1.76 µs, 3.02 µs | 35.4 µA | 0.095 µA |
+| fs_hot_lowrc | 2 | 0.28 µs | 1.000 | 0.40 µs, 0.32 µs | 699 Ω | 1.001, 0.990 | 98 mV, 409 mV | 1.89 µs, 3.12 µs | 43.3 µA | 0.165 µA |
+| fs_hot_highrc | 16 | 0.83 µs | 1.000 | 0.78 µs, 0.32 µs | 699 Ω | 1.001, 0.990 | 98 mV, 409 mV | 2.00 µs, 3.23 µs | 47.2 µA | 0.166 µA |
 
 Every block works at every crossing, and the rows that these benches carry are met there:
 startup (0.84 µs at worst, ff_hot_highrc), wakeup (2.11 µs at worst, sf_hot_highrc), sleep_current
-(0.21 µA at worst) and startup_current. The stretch row wakeup_fast misses at SLOW_WAKE. The active
-current reaches 47.6 µA at sf_hot_highrc, where the top code meets 125 C. The specification states
+(0.21 µA at worst) and startup_current. The stretch row wakeup_fast (2 µs) misses at ss_cold_lowrc
+(2.02 µs) and sf_hot_highrc (2.11 µs). The active current reaches 47.6 µA at sf_hot_highrc, where
+the top code meets 125 C. The specification states
 40 µA at typical only, where it is 38.0 µA, so this gates nothing, and it stays listed as
 active_current_hot_crossings. Against the first crossings above, the multiplier now carries twice
 the base current (about 3.5 µA at tt) and the second comparator adds about 0.5 µA.
