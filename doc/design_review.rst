@@ -88,8 +88,9 @@ severity, the fix taken into the design, and the run that covers it. No limit wa
      - The case held, and worse than read: the beta multiplier amplifies its own mirror and pair
        mismatch about three times, so the cutoff spreads 4.1% at 1σ at tt (bias 3.3%, OTAs 1.6%).
        Three attempts at larger multiplier devices and a larger ratio fell short or slowed the bias
-       start-up past 1 µs (doc/notes/cutoff_mismatch.md). Still open: the project row
-       cutoff_mismatch misses and stands in signoff/pending.
+       start-up past 1 µs (doc/notes/cutoff_mismatch.md). The multiplier at twice the base
+       current, which the nineteen-code ladder needed for its start-up, now meets the project row
+       cutoff_mismatch with 0.2% to spare.
      - cutoff_mismatch row of signoff/gurbq.toml (ac bench, 30 fixed seeds, code found on a nominal
        search copy); scratch decks for the split by block
    * - S3
@@ -151,12 +152,14 @@ severity, the fix taken into the design, and the run that covers it. No limit wa
        windows measured −6.5/+3.1% at ss_cold and −4.3/+2.9% at ff_hot, so a per-die row at 3σ
        fails before any drift and the worst points reach 0.902 and 1.094 MHz.
      - high
-     - The row cutoff_trimmed_die holds every one of 30 dies, each on its own pin code found at
-       27 C and 1.8 V, over −40 to 125 C and 1.62 to 1.98 V. The row cutoff_drift_span holds the
-       span of one code to 6.5%. It is met at tt and missed at ss_cold and ff_hot, because the
-       drift of a code follows the OTA pair's inversion level and these corners sit six codes
-       either side of the flattest code (doc/notes/cutoff_drift_span.md, three attempts). Still
-       open, listed in signoff/pending.
+     - The row cutoff_trimmed_die asks every one of 30 dies, each on its own pin code found at
+       27 C and 1.8 V, to hold 0.92 to 1.08 MHz over −40 to 125 C and 1.62 to 1.98 V. One die in 30
+       reads 0.915 MHz, because half a pin step and a mismatched die's window together exceed the
+       limits. The row cutoff_drift_span holds the span of one code to 6.5%. It is met at tt and
+       missed at ss_cold and ff_hot, because the drift of a code follows the OTA pair's inversion
+       level and these corners sit six codes either side of the flattest code
+       (doc/notes/cutoff_drift_span.md, three attempts). Both still open, listed in
+       signoff/pending.
      - drift bench (rows cutoff_drift_span and cutoff_supply), trimmed bench (row
        cutoff_trimmed_die)
    * - B2

@@ -27,7 +27,7 @@ BIAS_OK, and so READY, low while VDDA is below 1.75 VCM or falling fast.
 ## Results
 
 Every figure below comes from `signoff run signoff/gurbq.toml` in .ci/run on a clean clone of commit
-CIRUN, at the corner named. gurbq_core (both OTAs and the capacitor array) and gurbq_bias are drawn
+1e41d04, at the corner named. gurbq_core (both OTAs and the capacitor array) and gurbq_bias are drawn
 and simulated from their extracted layouts, with wiring capacitance. The clamps, drivers and
 supply-good comparator are schematics with junction areas and estimated wire loads. The corners are
 tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −40 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res
@@ -39,32 +39,32 @@ startup, READY-hold and VCM-range benches.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| cutoff | 0.92 to 1.08 MHz | 0.957 to 1.009 MHz (internal code 10), 0.948 to 1.042 MHz (code 16), 0.954 to 1.051 MHz (code 4), over −40/27/125 C and 1.62/1.98 V | tt, ss_cold, ff_hot |
-| cutoff margin (project row cutoff_centring) | at least 1% inside the limits | 3.7% (tt), 2.8% (ss_cold), 2.9% (ff_hot) | every corner |
+| cutoff | 0.92 to 1.08 MHz | 0.962 to 1.010 MHz (internal code 10), 0.946 to 1.049 MHz (code 16), 0.966 to 1.046 MHz (code 4), over −40/27/125 C and 1.62/1.98 V | tt, ss_cold, ff_hot |
+| cutoff margin (project row cutoff_centring) | at least 1% inside the limits | 4.2% (tt), 2.6% (ss_cold), 3.4% (ff_hot) | every corner |
 | passband_gain | ±0.5 dB | −0.045 dB | tt (−0.045 ss_cold, −0.048 ff_hot) |
 | peaking | at most 1 dB | 0.019 dB | tt (0.012 ss_cold, 0.034 ff_hot) |
-| thd | at most −40 dBc | −74.1 dBc | tt (−74.2 ss_cold, −76.3 ff_hot) |
-| offset | ±20 mV at 3σ | mean ± 3σ −12.4 to 11.8 mV (30 samples) | tt |
+| thd | at most −40 dBc | −74.1 dBc | tt (−74.3 ss_cold, −76.3 ff_hot) |
+| offset | ±20 mV at 3σ | mean ± 3σ −12.9 to 11.6 mV (30 samples) | tt |
 | noise (stretch) | below 300 µVrms | 143 µVrms, an estimate from .noise | tt (120 ss_cold, 176 ff_hot) |
-| wakeup | at most 5 µs | 1.76 µs | tt (1.87 ss_cold, 1.68 ff_hot) |
-| wakeup_fast (stretch) | at most 2 µs | 1.87 µs at worst | every corner |
-| active_current | at most 40 µA | 38.0 µA, VDDA and VCCD | tt |
+| wakeup | at most 5 µs | 1.76 µs | tt (1.86 ss_cold, 1.69 ff_hot) |
+| wakeup_fast (stretch) | at most 2 µs | 1.86 µs at worst | every corner |
+| active_current | at most 40 µA | 38.1 µA, VDDA and VCCD | tt |
 | sleep_current | at most 1 µA | 0.43 µA, VDDA and VCCD | ff_hot |
 | function_typical | at least 20 dB | 28.0 dB | tt |
-| function_corners | at least 20 dB | 27.4 dB, 27.0 dB | ss_cold, ff_hot |
+| function_corners | at least 20 dB | 27.2 dB, 27.1 dB | ss_cold, ff_hot |
 | stability | at least 45° | 64.4° | tt (64.6° ss_cold, 64.0° ff_hot) |
 | startup | at most 1 µs | 0.68 µs | tt (0.84 ss_cold, 0.51 ff_hot) |
 | startup_current (project) | 0.8 to 1.2 | 1.000 | every corner |
 | ready_after_supply (project) | READY after VDDA at 98% and the bias good | 0.83 µs after | tt (1.03 ss_cold, 0.73 ff_hot) |
-| ready_hold_ramp20, _ramp100, _dip (project) | VOUT within 2 mV while READY is high | 0.004, 0.36 and 0.79 mV | tt (at most 0.017 mV on the 20 µs ramp, 0.77 mV on the 100 µs ramp and 1.20 mV in the dip, ff_hot) |
+| ready_hold_ramp20, _ramp100, _dip (project) | VOUT within 2 mV while READY is high | 0.003, 0.36 and 0.79 mV | tt (at most 0.016 mV on the 20 µs ramp, 0.76 mV on the 100 µs ramp and 1.20 mV in the dip, ff_hot) |
 | supply-loss rows (project) | BIAS_OK low without VDDA, asleep without VCCD | BIAS_OK below 2.4 µV, VDDA current at most 0.020 µA without VCCD, drivers 2.7 nA at split supplies | every corner |
-| cutoff_mismatch (project) | mean ± 3σ within 0.92 to 1.08 MHz | 0.906 to 1.085 MHz (30 samples, code 10 of the nominal die) | tt, not met |
-| cutoff_drift_span (project) | at most 6.5% | 5.2% (tt), 9.1% (ss_cold), 9.5% (ff_hot) | not met at ss_cold and ff_hot |
+| cutoff_mismatch (project) | mean ± 3σ within 0.92 to 1.08 MHz | 0.922 to 1.078 MHz (30 samples, code 10 of the nominal die) | tt |
+| cutoff_drift_span (project) | at most 6.5% | 4.8% (tt), 10.1% (ss_cold), 7.9% (ff_hot) | not met at ss_cold and ff_hot |
 | cutoff_supply (project) | within ±0.5% | 2.9% (tt), 3.0% (ss_cold), 2.8% (ff_hot) | not met |
-| trim_step (project) | 3.5 to 6.5% between neighbouring codes | 4.2 to 5.5% over all nineteen codes | every corner |
-| cutoff_trimmed_die (project) | every sample within 0.92 to 1.08 MHz | 0.924 to 1.067 MHz (30 samples, each on its own pin code, worst sample 8 on pin code 4) | tt |
+| trim_step (project) | 3.5 to 6.5% between neighbouring codes | 4.2 to 5.6% over all nineteen codes | every corner |
+| cutoff_trimmed_die (project) | every sample within 0.92 to 1.08 MHz | 0.915 to 1.076 MHz (30 samples, each on its own pin code, worst sample 24 on pin code 4) | tt, not met |
 | vcm_range_low, _high, vcm_ready_low, _high (project) | valid within 5 µs of EN, READY after VOUT settles | 3.13 µs at worst, READY at least 1.25 µs after VOUT settles, with VCM at 0.45 VDDA and at VDDA/1.8 | every corner |
-| model_agreement | within ±3% | −0.47%, −0.42%, −0.52% (model bench) | tt, ss_cold, ff_hot |
+| model_agreement | within ±3% | −0.47%, −0.42%, −0.51% (model bench) | tt, ss_cold, ff_hot |
 | logic_bench, logic_reset | no failures, no unknown output | 0 and 0 (Icarus) | once |
 | flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 ns, no violation | 96.30 ns, 0.156 ns, 0 (routed sequencer, slow and fast corners, 5% derate) | once |
 

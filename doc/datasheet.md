@@ -72,7 +72,7 @@ promise through slow supply events only with VCM from a reference that does not 
 
 ## Electrical characteristics
 
-The figures come from `signoff run signoff/gurbq.toml` in CI on a clean clone of commit CIRUN. The
+The figures come from `signoff run signoff/gurbq.toml` in CI on a clean clone of commit 1e41d04. The
 core and the bias are simulated from their extracted layouts, and the clamps, drivers and
 supply-good comparator from their schematics. Typ is the tt corner (1.8 V, 27 C). Min and max are
 taken over tt, ss_cold (ss, 1.62 V, −40 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and
@@ -81,20 +81,20 @@ corner's trim code.
 
 | Parameter | Conditions | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
-| Cutoff (−3 dB) | every supply and temperature, trim at 27 C | 0.948 | 0.996 | 1.051 | MHz |
+| Cutoff (−3 dB) | every supply and temperature, trim at 27 C | 0.946 | 0.997 | 1.049 | MHz |
 | Passband gain | 10 kHz | −0.048 | −0.045 | −0.045 | dB |
 | Peaking | above the 10 kHz gain | 0.012 | 0.019 | 0.034 | dB |
 | THD | 100 mVpp, 100 kHz | −76.3 | −74.1 | −74.1 | dBc |
-| Output offset | mismatch, mean ± 3σ, 30 samples at tt | −12.4 | | 11.8 | mV |
+| Output offset | mismatch, mean ± 3σ, 30 samples at tt | −12.9 | | 11.6 | mV |
 | Output noise | 1 kHz to 10 MHz, estimate from .noise | 120 | 143 | 176 | µVrms |
-| Wake-up | EN to VOUT within 2 mV, 200 mV above VCM | 1.68 | 1.76 | 1.87 | µs |
+| Wake-up | EN to VOUT within 2 mV, 200 mV above VCM | 1.69 | 1.76 | 1.86 | µs |
 | Bias start-up | to within 5% of its final current | 0.51 | 0.68 | 0.84 | µs |
 | Phase margin | smaller of the two loops | 64.0 | 64.4 | 64.6 | ° |
-| Active current | VDDA and VCCD, tt | | 38.0 | | µA |
+| Active current | VDDA and VCCD, tt | | 38.1 | | µA |
 | Sleep current | VDDA and VCCD, ff_hot | | | 0.43 | µA |
-| Alias rejection | 4 MHz tone below 200 kHz tone, woken by the sequencer | 27.0 | 28.0 | 28.0 | dB |
+| Alias rejection | 4 MHz tone below 200 kHz tone, woken by the sequencer | 27.1 | 28.0 | 28.0 | dB |
 
-The offset estimate moved from ±7.1 mV to ±12.4 mV when the ladder added devices ahead of the
+The offset estimate moved from ±7.1 mV to about ±12 mV when the ladder added devices ahead of the
 OTAs in the netlist, because the 30 fixed seeds then fall on other draws (doc/notes/offset_sample_spread.md).
 
 The curves below come from `make plots` (scripts/datasheet_plots.py) on commit 1e41d04, with the
@@ -118,27 +118,27 @@ corner, from the drift bench of the same run (figures in MHz):
 | Internal code | Pin code | tt | ss, res and cap high | ff, res and cap low |
 |---|---|---|---|---|
 | 0 |  | 0.600 | 0.454 | 0.836 |
-| 1 |  | 0.632 | 0.479 | 0.879 |
-| 2 | 0 | 0.666 | 0.505 | 0.924 |
-| 3 |  | 0.701 | 0.532 | 0.970 |
-| 4 | 1 | 0.738 | 0.561 | **1.019** |
-| 5 |  | 0.777 | 0.592 | 1.070 |
-| 6 | 2 | 0.817 | 0.623 | 1.123 |
-| 7 |  | 0.859 | 0.657 | 1.178 |
-| 8 | 3 | 0.903 | 0.691 | 1.235 |
-| 9 |  | 0.949 | 0.727 | 1.294 |
-| 10 | 4 | **0.996** | 0.765 | 1.355 |
-| 11 |  | 1.045 | 0.803 | 1.418 |
-| 12 | 5 | 1.095 | 0.844 | 1.483 |
-| 13 |  | 1.147 | 0.885 | 1.550 |
-| 14 | 6 | 1.201 | 0.928 | 1.618 |
-| 15 |  | 1.257 | 0.973 | 1.689 |
-| 16 | 7 | 1.314 | **1.018** | 1.762 |
-| 17 |  | 1.373 | 1.066 | 1.836 |
-| 18 |  | 1.433 | 1.114 | 1.912 |
+| 1 |  | 0.633 | 0.479 | 0.879 |
+| 2 | 0 | 0.667 | 0.506 | 0.925 |
+| 3 |  | 0.703 | 0.533 | 0.972 |
+| 4 | 1 | 0.740 | 0.562 | **1.021** |
+| 5 |  | 0.778 | 0.593 | 1.071 |
+| 6 | 2 | 0.819 | 0.624 | 1.124 |
+| 7 |  | 0.861 | 0.658 | 1.179 |
+| 8 | 3 | 0.904 | 0.692 | 1.236 |
+| 9 |  | 0.950 | 0.728 | 1.295 |
+| 10 | 4 | **0.997** | 0.765 | 1.356 |
+| 11 |  | 1.046 | 0.804 | 1.419 |
+| 12 | 5 | 1.096 | 0.844 | 1.484 |
+| 13 |  | 1.148 | 0.886 | 1.551 |
+| 14 | 6 | 1.202 | 0.929 | 1.619 |
+| 15 |  | 1.257 | 0.973 | 1.690 |
+| 16 | 7 | 1.314 | **1.019** | 1.762 |
+| 17 |  | 1.373 | 1.066 | 1.837 |
+| 18 |  | 1.434 | 1.115 | 1.913 |
 
 The code in bold is the one that the corner's search, aimed at 1.012 MHz, chooses. Every step
-between neighbouring codes lies between 4.2% and 5.5% (row trim_step, 3.5 to 6.5%).
+between neighbouring codes lies between 4.2% and 5.6% (row trim_step, 3.5 to 6.5%).
 
 The code is chosen at 27 C and 1.8 V, and the specification's cutoff row holds each process
 corner's nominal die on its corner's code. The table below gives that die's window over −40 to
@@ -146,18 +146,19 @@ corner's nominal die on its corner's code. The table below gives that die's wind
 
 | Corner | Code | Lowest | Highest | Span | 1.98 V less 1.62 V at 27 C |
 |---|---|---|---|---|---|
-| tt | 10 | −3.9% | +1.3% | 5.2% | 2.9% |
-| ss_cold | 16 | −6.9% | +2.3% | 9.1% | 3.0% |
-| ff_hot | 4 | −6.4% | +3.1% | 9.5% | 2.8% |
+| tt | 10 | −3.5% | +1.3% | 4.8% | 2.9% |
+| ss_cold | 16 | −7.2% | +2.9% | 10.1% | 3.0% |
+| ff_hot | 4 | −5.3% | +2.5% | 7.9% | 2.8% |
 
 The span is met at tt only against the 6.5% that we aim for, and the supply share is far from
 0.5% (doc/notes/cutoff_drift_span.md). Mismatch moves a die away from its corner's cutoff. With the
-corner's code at tt, the 30-sample run gives mean ± 3σ of 0.906 to 1.085 MHz, beyond the limits.
-A die that takes its own pin code at 27 C and 1.8 V, by the same search, stays inside 0.92 to
-1.08 MHz at every supply and temperature. In the trimmed bench's 30 samples at tt the lowest
-reading was 0.924 MHz (sample 8 on pin code 4, at −40 C and 1.62 V) and the highest
-1.067 MHz, and the samples took pin codes 3 to 5. Choose the code once for each die at 27 C and
-1.8 V and hold it on TRIM.
+corner's code at tt, the 30-sample run gives mean ± 3σ of 0.922 to 1.078 MHz, inside the limits
+with little to spare. A die that takes its own pin code at 27 C and 1.8 V, by the same search,
+lands within about ±5.2% of the target, because the pin codes are 10.4% apart, and then moves by
+its own window. In the trimmed bench's 30 samples at tt the readings ran from 0.915 MHz (sample 24
+on pin code 4, at −40 C and 1.62 V) to 1.076 MHz, so one die in 30 left the limits. Choose the code
+once for each die at 27 C and 1.8 V and hold it on TRIM. The on-chip search will choose among the
+internal codes, 5% apart. The trimmed bench is ac only and costs about a minute of CI on 8 cores.
 
 ## Wake-up
 
@@ -168,9 +169,9 @@ raises READY. READY falls at once with EN or with BIAS_OK.
 | Event | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
 | EN to RUN | 0.62 | 0.72 | 0.62 | µs |
-| EN to VOUT within 2 mV | 1.76 | 1.87 | 1.68 | µs |
+| EN to VOUT within 2 mV | 1.76 | 1.86 | 1.69 | µs |
 | EN to READY | 3.02 | 3.12 | 3.02 | µs |
-| VX against VCM when the clamps open | 5.7 | 9.6 | 5.5 | mV |
+| VX against VCM when the clamps open | 5.7 | 10.1 | 5.5 | mV |
 
 The wake-up plot below comes from the same `make plots` run as the curves above.
 
@@ -182,7 +183,7 @@ falls below a copy of itself filtered over about 1 µs, which catches a fast dip
 level trip. On a ramp of VDDA with EN high, or through a dip, the sequencer starts its count again
 once the supply is back. On 20 µs and 100 µs ramps and through a dip of VDDA to 0 V with VCCD held,
 VOUT stays within 2 mV of its final value while READY is high (rows ready_hold_ramp20,
-ready_hold_ramp100 and ready_hold_dip, at most 0.017, 0.77 and 1.20 mV). This needs VCM from a reference that does not follow
+ready_hold_ramp100 and ready_hold_dip, at most 0.016, 0.76 and 1.20 mV). This needs VCM from a reference that does not follow
 VDDA down. Without VDDA, BIAS_OK and READY are low. Without VCCD, the macro sleeps with its clamps
 on.
 
@@ -196,9 +197,9 @@ bias is good (row ready_after_supply).
 
 | Mode | tt | ff_hot | Unit |
 |---|---|---|---|
-| Sleep, VDDA and VCCD | 0.090 | 0.427 | µA |
-| Active, VDDA and VCCD | 38.0 | 50.7 | µA |
-| Active, VCCD alone | 2.2 | 3.8 | µA |
+| Sleep, VDDA and VCCD | 0.093 | 0.427 | µA |
+| Active, VDDA and VCCD | 38.1 | 50.4 | µA |
+| Active, VCCD alone | 2.2 | 3.7 | µA |
 
 Both modes are measured with CLK running. The specification's 40 µA holds at tt. The active
 current rises with the trim code and with temperature, and over the crossed corners of
@@ -212,8 +213,9 @@ LVS matched, and the bias start-up as its own row). It is 68.8 by 115.6 µm (795
 multiplier's PMOS mirror and the output base fingers share four rows in a common centroid, the
 1:4 NMOS pair has its reference device in the middle with dummies at the ends, the resistor is
 four equal res_high_po segments with a dummy segment at each end, and each trim leg sits beside
-its switches. Magic extracts about 1.07 pF of wiring. On the drawn bias the start-up at code 10
-takes 0.70 µs at tt, 0.80 µs at ss_cold and 0.58 µs at ff_hot (`signoff run signoff/bias.toml`).
+its switches. Magic extracts about 1.12 pF of wiring. On the drawn bias the start-up at code 10
+takes 0.70 µs at tt, 0.80 µs at ss_cold and 0.58 µs at ff_hot (`signoff run signoff/bias.toml` in CI on
+commit 1e41d04).
 
 ![Drawn bias](gurbq_bias.png)
 
@@ -241,15 +243,14 @@ GOOD_RATIO times VCM, or while the code is unknown. Each internal code steps gm 
 currents by CURRENT_STEP from CODE_REFERENCE, the code at which GM1 to C2 were measured. The model does not carry supply ramps, mismatch or noise.
 
 The parameters of each corner come from the model bench (bench/model.py), which measures the
-extracted core in place at that corner and trim code. It then runs the model and compares its
-cutoff with the transistors' (`signoff sim signoff/gurbq.toml model`, on the tree of this
-datasheet):
+extracted core and bias in place at that corner and trim code. It then runs the model and compares
+its cutoff with the transistors' (`signoff run signoff/gurbq.toml` in CI on commit 1e41d04):
 
 | Corner | Internal code | GM1, GM2 | C1 | C2 | Transistors | Model | Difference |
 |---|---|---|---|---|---|---|---|
-| tt | 10 | 25.5 µS | 6.03 pF | 3.03 pF | 0.9958 MHz | 0.9911 MHz | −0.47% |
-| ss_cold | 16 | 29.4 µS | 6.82 pF | 3.40 pF | 1.0102 MHz | 1.0060 MHz | −0.42% |
-| ff_hot | 4 | 23.5 µS | 5.31 pF | 2.70 pF | 1.0508 MHz | 1.0454 MHz | −0.52% |
+| tt | 10 | 25.5 µS | 6.03 pF | 3.03 pF | 0.9968 MHz | 0.9921 MHz | −0.47% |
+| ss_cold | 16 | 29.6 µS | 6.82 pF | 3.40 pF | 1.017 MHz | 1.013 MHz | −0.42% |
+| ff_hot | 4 | 23.4 µS | 5.31 pF | 2.70 pF | 1.046 MHz | 1.041 MHz | −0.51% |
 
 The specification allows ±3%. The model's wake-up time over the trim codes is in
 doc/notes/model_records.md (`make model-wakeup`), recorded before the nineteen-code ladder.

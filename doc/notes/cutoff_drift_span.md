@@ -7,7 +7,24 @@ cutoff_supply holds the 27 C cutoff at 1.98 V less that at 1.62 V to 0.5%.
 
 ## State
 
-RESULTS_PLACEHOLDER
+`signoff run signoff/gurbq.toml` in CI on commit 1e41d04, core and bias extracted, drift bench:
+
+| Corner | Internal code | Lowest | Highest | Span | 1.98 V less 1.62 V at 27 C |
+|---|---|---|---|---|---|
+| tt | 10 | −3.5% | +1.3% | 4.8% | 2.9% |
+| ss_cold | 16 | −7.2% | +2.9% | 10.1% | 3.0% |
+| ff_hot | 4 | −5.3% | +2.5% | 7.9% | 2.8% |
+
+Both rows are open in signoff/pending. The locked cutoff row holds on each corner's nominal die
+with 2.6% of margin or more.
+
+A die that takes its own pin code, the row cutoff_trimmed_die, lands within about ±5.2% of the
+target because the pin codes are 10.4% apart, and then moves by its own window, which mismatch
+widens. In the same run its 30 samples at tt read 0.915 to 1.076 MHz: sample 24 took pin code 4 at
+0.962 MHz and its window reached −4.9%, and sample 12 reached 1.076 MHz. The two ends are 17.8%
+apart against the 16% between the limits, so no search target holds both, and that row is open
+too. A run of the same bench before the three longest legs were split read 0.924 to 1.067 MHz.
+The on-chip search chooses among internal codes 5% apart and takes out this quantization.
 
 ## Cause
 

@@ -60,3 +60,13 @@ and 0.9% from the OTAs. At the same start-up time the multiplier can't have the 
 needs, and larger OTA mirrors lengthen the excess delay (ota_excess_delay.md). A reference whose
 loop amplifies its mismatch less, with a faster start-up, is needed. The row cutoff_mismatch of
 signoff/gurbq.toml measures this case and stands in signoff/pending.
+
+## Met with the doubled multiplier
+
+To keep the bias start-up within 1 µs with eighteen trim legs on its gate line, the multiplier now
+carries twice the base current, with sixteen 1/4 fingers on each side of its PMOS mirror and the
+NMOS pair 2.25 µm wide (doc/notes/trim_ladder.md). That doubles the mirror's gate area and more
+than doubles the pair's, and at the same start-up time the row is now met:
+`signoff run signoff/gurbq.toml` in CI on commit 1e41d04, core and bias extracted, 30 fixed seeds
+at tt, internal code 10, mean ± 3σ 0.922 to 1.078 MHz, with 0.2% to spare at either end. The row
+keeps its three records, and the pending row is gone.
