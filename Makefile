@@ -3,7 +3,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 NO_USE := sky130_fd_sc_hd__lpflow_*
 
-.PHONY: all seq caps layout model model-wakeup plots function flow test crossed crossings signoff check clean
+.PHONY: all seq caps layout model model-wakeup plots function flow test crossed crossed-searched crossings search-fraction search-window signoff check clean
 
 all: seq caps layout model
 
@@ -19,7 +19,7 @@ build/seq/gurbq_seq.json: rtl/gurbq_seq.sv
 
 build/seq/gurbq_seq.spice: build/seq/gurbq_seq.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice --top gurbq_seq \
-	  --ports "CLK RST_N EN BIAS_OK TRIM0 TRIM1 TRIM2 RUN READY CODE0 CODE1 CODE2 CODE3 CODE4" --output $@
+	  --ports "CLK RST_N EN BIAS_OK TRIM0 TRIM1 TRIM2 CAL AUTO CMP RUN READY CODE0 CODE1 CODE2 CODE3 CODE4 SEARCH AZ1 AZ2 STEP" --output $@
 
 # SEQUENCER AS RTL FOR D_COSIM, built by ngspice's Verilator script
 build/seq/cosim/seq_cosim.so: bench/seq_cosim.v rtl/gurbq_seq.sv
@@ -57,7 +57,7 @@ build/gds/gurbq_core.gds: layout/gurbq_core.py layout/ota.py layout/caps.py layo
 build/gds/gurbq_bias.gds: layout/gurbq_bias.py layout/ota.py layout/layers.py scripts/gen_trim_legs.py
 	$(PYTHON) layout/gurbq_bias.py $@
 
-plots: doc/gurbq_core.png doc/gurbq_bias.png doc/response.png
+plots: doc/gurbq_core.png doc/gurbq_bias.png doc/response.png doc/searched_cutoff.png
 
 # DATASHEET CURVES, about ten minutes on 8 cores
 doc/response.png: build/gds/gurbq_core.gds scripts/datasheet_plots.py
@@ -65,6 +65,14 @@ doc/response.png: build/gds/gurbq_core.gds scripts/datasheet_plots.py
 	signoff extract signoff/core.toml gurbq_core
 	signoff extract signoff/bias.toml gurbq_bias
 	$(PYTHON) scripts/datasheet_plots.py
+
+# SEARCHED CUTOFF OF 30 MISMATCHED DIES, about five minutes on 8 cores
+doc/searched_cutoff.png: all scripts/search_histogram.py
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	signoff extract signoff/core.toml gurbq_core
+	signoff extract signoff/bias.toml gurbq_bias
+	signoff sim signoff/gurbq.toml searched_die --corner tt --samples 30 --out build/searched_die
+	$(PYTHON) scripts/search_histogram.py build/searched_die/spec
 
 doc/gurbq_core.png: build/gds/gurbq_core.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@
@@ -91,6 +99,11 @@ crossed: all
 	signoff extract signoff/bias.toml gurbq_bias
 	$(PYTHON) scripts/crossed_corners.py
 
+crossed-searched: all
+	signoff extract signoff/core.toml gurbq_core
+	signoff extract signoff/bias.toml gurbq_bias
+	$(PYTHON) scripts/crossed_corners.py --searched
+
 # BLOCK BENCHES AT THE CROSSINGS, OUTSIDE CI: recorded in doc/notes/crossings.md
 CROSSINGS := ss_cold_lowrc ff_hot_highrc sf_cold sf_hot fs_cold fs_hot \
   sf_cold_lowrc sf_cold_highrc sf_hot_lowrc sf_hot_highrc fs_cold_lowrc fs_cold_highrc fs_hot_lowrc fs_hot_highrc
@@ -100,6 +113,17 @@ crossings: all
 	  signoff sim bench/crossings.toml bias clamp ota wakeup supply startup --corner $$corner --samples 0 -j 4 \
 	    --out build/crossings/$$corner | tee build/crossings/$$corner.log; \
 	done
+
+# SEARCH THRESHOLD AND SEARCHED DIES, OUTSIDE CI: recorded in doc/notes/search_threshold.md
+search-fraction: all
+	signoff extract signoff/core.toml gurbq_core
+	signoff extract signoff/bias.toml gurbq_bias
+	signoff sim bench/crossings.toml search_fraction --corner tt --out build/search_fraction
+
+search-window: all
+	signoff extract signoff/core.toml gurbq_core
+	signoff extract signoff/bias.toml gurbq_bias
+	signoff sim signoff/gurbq.toml searched_window --corner tt --samples 30 --out build/search_window
 
 signoff: all
 	signoff run signoff/core.toml

@@ -14,6 +14,14 @@ VCODE2 code2 0 {vccd_run*(floor(code/4) - 2*floor(code/8))}
 VCODE3 code3 0 {vccd_run*(floor(code/8) - 2*floor(code/16))}
 VCODE4 code4 0 {vccd_run*floor(code/16)}
 
+* SEARCH PINS
+.include bench/search_pins.inc
+RSEARCH search_src search 1k
+RAZ1 az1_src az1 1k
+RAZ2 az2_src az2 1k
+RSTEP step_src step 1k
+
 * MACRO AND ADC LOAD
-XTOP vdda 0 vccd vin vout vcm en run code0 code1 code2 code3 code4 bias_ok gurbq_top
+XTOP vdda 0 vccd vin vout vcm en run code0 code1 code2 code3 code4 bias_ok
++ search az1 az2 step cmp gurbq_top
 XADC vout 0 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65

@@ -21,7 +21,8 @@ RIN vin_src vin 1k
 VHOLD_VX vx 0 DC {vdda_run/2} AC 0
 VHOLD_VOUT vout 0 DC {vdda_run/2} AC 0
 
-XTOP vdda 0 vccd vin vout vcm en run code0 code1 code2 code3 code4 bias_ok vx gurbq_top_probe
+XTOP vdda 0 vccd vin vout vcm en run code0 code1 code2 code3 code4 bias_ok
++ 0 0 0 0 cmp vx gurbq_top_probe
 XADC vout 0 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 
 .control

@@ -1,13 +1,16 @@
-// Wake-up time of the real-number model at every trim pin code, 200 mV above VCM.
+// Wake-up time of the real-number model at each trim pin code, 200 mV above VCM.
 `timescale 1ns / 1ps
 
 module model_wakeup_tb #(
-  parameter real VDD = 1.8
+  parameter real VDD       = 1.8,
+  parameter int  TRIM_CODE = -1     // pin code to run alone, or -1 for all eight
 );
 
   localparam real STEP   = 200e-3;  // V above VCM
   localparam real BAND   = 2e-3;
   localparam int  WINDOW = 12000;   // ns after EN, as the wakeup bench
+  localparam int  FIRST  = TRIM_CODE < 0 ? 0 : TRIM_CODE;
+  localparam int  LAST   = TRIM_CODE < 0 ? 7 : TRIM_CODE;
 
   real        vin = VDD / 2 + STEP;
   real        vcm = VDD / 2;
@@ -16,10 +19,10 @@ module model_wakeup_tb #(
   logic       ready;
   logic [2:0] trim = '0;
 
-  // The record script sets the parameters with defparams from the model bench's figures.
+  // The model bench and the record script set the parameters with defparams from transistor figures.
   gurbq_model model (
     .VDDA(VDD), .VIN(vin), .VCM(vcm), .VOUT(vout),
-    .EN(en), .CLK(clk), .RST_N(rst_n), .TRIM(trim), .READY(ready)
+    .EN(en), .CLK(clk), .RST_N(rst_n), .TRIM(trim), .CAL(1'b0), .AUTO(1'b0), .READY(ready), .CODE()
   );
 
   always #50 clk = ~clk;
@@ -33,7 +36,8 @@ module model_wakeup_tb #(
     en = 1'b0;
     #100 rst_n = 1'b1;
 
-    for (int code = 0; code < 8; code++) begin
+    if (LAST > 7) $fatal(1, "no trim pin code %0d", TRIM_CODE);
+    for (int code = FIRST; code <= LAST; code++) begin
       trim = code;
       #2000 en = 1'b1;
       ready_at = -1;
@@ -53,6 +57,7 @@ module model_wakeup_tb #(
       for (int i = 0; i < WINDOW; i++)
         if ((trace[i] - final_vout) ** 2 > BAND ** 2) settled = i + 1;
       $display("| %0d | %0d | %.2f | %.2f |", code, model.CODE, settled / 1e3, ready_at / 1e3);
+      if (TRIM_CODE >= 0) $display("model_wakeup_us = %.3f", settled / 1e3);
     end
     $finish;
   end

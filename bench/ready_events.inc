@@ -33,6 +33,8 @@ RIN vin_src vin 1k
 VTRIM0 trim0 0 {vccd*(trim - 2*floor(trim/2))}
 VTRIM1 trim1 0 {vccd*(floor(trim/2) - 2*floor(trim/4))}
 VTRIM2 trim2 0 {vccd*floor(trim/4)}
+RCAL cal 0 1k
+RAUTO auto 0 1k
 VCLK clk_src 0 PULSE(0 {vccd} 25n 2n 2n 48n 100n)
 RCLK clk_src clk 200
 VRST rst_src 0 PWL(0 0 100n 0 105n {vccd})
@@ -41,6 +43,8 @@ VEN en_src 0 {vccd}
 REN en_src en 1k
 
 * MACRO, SEQUENCER AND ADC LOAD
-XTOP vdda 0 vccd vin vout vcm en run code0 code1 code2 code3 code4 bias_ok gurbq_top
-XSEQ clk rst_n en bias_ok trim0 trim1 trim2 run ready code0 code1 code2 code3 code4 vccd 0 gurbq_seq_rtl
+XTOP vdda 0 vccd vin vout vcm en run code0 code1 code2 code3 code4 bias_ok
++ search az1 az2 step cmp gurbq_top
+XSEQ clk rst_n en bias_ok trim0 trim1 trim2 cal auto cmp run ready code0 code1 code2 code3 code4
++ search az1 az2 step vccd 0 gurbq_seq_rtl
 XADC vout 0 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65

@@ -5,7 +5,9 @@
 * samples on the bench's own macro only.
 .subckt gurbq_nominal_die VDDA VSSA VCCD VIN VOUT VCM EN RUN CODE0 CODE1 CODE2 CODE3 CODE4 BIAS_OK
 .param MC_MM_SWITCH = 0
-XTOP VDDA VSSA VCCD VIN VOUT VCM EN RUN CODE0 CODE1 CODE2 CODE3 CODE4 BIAS_OK gurbq_top
+XTOP VDDA VSSA VCCD VIN VOUT VCM EN RUN CODE0 CODE1 CODE2 CODE3 CODE4 BIAS_OK
++ VSSA VSSA VSSA VSSA CMP gurbq_top
+CCMP CMP VSSA 5f
 .ends gurbq_nominal_die
 VDDA_SEARCH search_vdda 0 {searching > 0.5 ? 1.8 : 0}
 VCM_SEARCH search_vcm_src 0 {searching > 0.5 ? 0.9 : 0}

@@ -11,7 +11,17 @@ VTRIM0 trim0 0 {vccd_run*(trim - 2*floor(trim/2))}
 VTRIM1 trim1 0 {vccd_run*(floor(trim/2) - 2*floor(trim/4))}
 VTRIM2 trim2 0 {vccd_run*floor(trim/4)}
 
+* CAL AND AUTO
+* CAL rises at cal_time, which lies beyond every run unless the bench sets it.
+.param cal_time = 1
+.param auto = 0
+VCAL cal_src 0 PWL(0 0 {cal_time} 0 {cal_time + 5n} {vccd_run})
+RCAL cal_src cal 1k
+VAUTO auto_src 0 {auto*vccd_run}
+RAUTO auto_src auto 1k
+
 * MACRO AND ADC LOAD
 * The bench adds the sequencer, as its standard-cell netlist or its RTL.
-XTOP vdda 0 vccd vin vout vcm en run code0 code1 code2 code3 code4 bias_ok gurbq_top
+XTOP vdda 0 vccd vin vout vcm en run code0 code1 code2 code3 code4 bias_ok
++ search az1 az2 step cmp gurbq_top
 XADC vout 0 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65

@@ -29,6 +29,9 @@ REN en_src en 1k
 VTRIM0 trim0 0 {vccd*(trim - 2*floor(trim/2))}
 VTRIM1 trim1 0 {vccd*(floor(trim/2) - 2*floor(trim/4))}
 VTRIM2 trim2 0 {vccd*floor(trim/4)}
+RCAL cal 0 1k
+RAUTO auto 0 1k
+RCMP cmp 0 1k
 
 * MACRO FROM ITS BLOCKS
 * The bias has a supply of its own here, so that its current, outputs included, can be read.
@@ -40,7 +43,8 @@ XGOOD vdda 0 vcm pd_b bias_ok_raw bias_ok_a gurbq_good
 XCORE vdda 0 vin vout vx ib1 ib2 pd pd_b gurbq_core
 XCLAMP vx vout vcm clamp clamp_b vdda 0 gurbq_clamp
 XADC vout 0 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-XSEQ clk rst_n en bias_ok trim0 trim1 trim2 run ready code0 code1 code2 code3 code4 vccd 0 gurbq_seq_rtl
+XSEQ clk rst_n en bias_ok trim0 trim1 trim2 cal auto cmp run ready code0 code1 code2 code3 code4
++ search az1 az2 step vccd 0 gurbq_seq_rtl
 
 * CODE BUS IN THE OPERATING POINT
 * The cosimulated sequencer drives its outputs only once the transient runs, so the operating point

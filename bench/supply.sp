@@ -3,11 +3,12 @@ gurbq supply current asleep and awake, VDDA and VCCD together
 .include spice/gurbq_top.spice
 .include build/seq/gurbq_seq.spice
 .include bench/sequenced.inc
-XSEQ clk rst_n en bias_ok trim0 trim1 trim2 run ready code0 code1 code2 code3 code4 vccd 0 gurbq_seq
+XSEQ clk rst_n en bias_ok trim0 trim1 trim2 cal auto cmp run ready code0 code1 code2 code3 code4
++ search az1 az2 step vccd 0 gurbq_seq
 .include bench/search_copy.inc
 
 * ENABLE AFTER A SLEEP
-VEN en_src 0 PWL(0 0 4u 0 4.005u {vccd_run})
+VEN en_src 0 PWL(0 0 2u 0 2.005u {vccd_run})
 REN en_src en 1k
 
 * INPUT AT VCM
@@ -19,13 +20,13 @@ set search_node = search_vout
 .include bench/trim_search.inc
 
 save vdda#branch vccd#branch vccd ready
-tran 5n 12u 0 5n
+tran 5n 8.5u 0 5n
 let half_vccd = v(vccd)[0] / 2
 meas tran ready_time when v(ready)=$&half_vccd rise=1
 
 * Windows of whole clock periods, asleep before EN and awake after READY.
-meas tran sleep_vdda avg vdda#branch from=2u to=4u
-meas tran sleep_vccd avg vccd#branch from=2u to=4u
+meas tran sleep_vdda avg vdda#branch from=1u to=2u
+meas tran sleep_vccd avg vccd#branch from=1u to=2u
 let active_start = ready_time + 1e-6
 let active_stop = active_start + 2e-6
 meas tran active_vdda avg vdda#branch from=$&active_start to=$&active_stop

@@ -29,11 +29,17 @@ RCODE1 vccd code1 1k
 RCODE2 code2 0 1k
 RCODE3 vccd code3 1k
 RCODE4 code4 0 1k
+RSEARCH search 0 1k
+RAZ1 az1 0 1k
+RAZ2 az2 0 1k
+RSTEP step 0 1k
 
 * MACRO, ADC LOAD AND SEQUENCER INPUT
-XTOP vdda 0 vccd vin vout vcm en run code0 code1 code2 code3 code4 bias_ok gurbq_top
+XTOP vdda 0 vccd vin vout vcm en run code0 code1 code2 code3 code4 bias_ok
++ search az1 az2 step cmp gurbq_top
 XADC vout 0 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 CSEQ bias_ok 0 5f
+CSEQ_CMP cmp 0 5f
 
 * DRIVERS ALONE AT SPLIT SUPPLIES
 * split = 1 puts VDDA 0.36 V below VCCD, split = -1 above it, both within 1.62 to 1.98 V. CODE is

@@ -1,6 +1,7 @@
 * WAKE-UP AT ONE END OF THE VCM RANGE
 * The deck sets vcm_run before this file. VIN sits 200 mV above VCM.
-XSEQ clk rst_n en bias_ok trim0 trim1 trim2 run ready code0 code1 code2 code3 code4 vccd 0 gurbq_seq_rtl
+XSEQ clk rst_n en bias_ok trim0 trim1 trim2 cal auto cmp run ready code0 code1 code2 code3 code4
++ search az1 az2 step vccd 0 gurbq_seq_rtl
 VSIG vin_src 0 {vcm_run + 0.2}
 RIN vin_src vin 1k
 VEN en_src 0 PWL(0 0 1u 0 1.005u {vccd_run})

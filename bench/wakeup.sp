@@ -1,9 +1,10 @@
 gurbq wake-up from sleep to within 2 mV of the final output
 .include spice/gurbq_core.spice
 .include spice/gurbq_top.spice
-.include build/seq/gurbq_seq.spice
+.include bench/seq_rtl.inc
 .include bench/sequenced.inc
-XSEQ clk rst_n en bias_ok trim0 trim1 trim2 run ready code0 code1 code2 code3 code4 vccd 0 gurbq_seq
+XSEQ clk rst_n en bias_ok trim0 trim1 trim2 cal auto cmp run ready code0 code1 code2 code3 code4
++ search az1 az2 step vccd 0 gurbq_seq_rtl
 .include bench/search_copy.inc
 
 * ENABLE

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design by reading and hand calculation against the requirements and the
 kit's models. A second reading of the plan added cases S1 to S4, and a reading of the netlists of
 the first design added N1 to N4. A reading of the plan for the work beyond the specification added
-B1 to B5, and building the trim ladder found F1 to F3. Each line gives the failing case, its
+B1 to B5, building the trim ladder found F1 to F3, and building the search found F4 and F5. Each line gives the failing case, its
 severity, the fix taken into the design, and the run that covers it. No limit was eased.
 
 .. list-table::
@@ -166,8 +166,11 @@ severity, the fix taken into the design, and the run that covers it. No limit wa
      - A replica OTA can't stand in for the filter in an on-chip search: per-OTA gm spreads 2.2% at
        1σ, and the replica capacitor tracks √(C1 C2) only within −0.8/+1.1%.
      - high
-     - The search will time the filter itself through a select on OTA1's gate side. Not built yet.
-     - listed in signoff/pending with the search
+     - The search times the filter itself. A select on OTA1's gate side feeds it a 60 mV step from a
+       divider on VDDA, and an auto-zeroed comparator holds VOUT 300 ns later against a tap of the
+       same divider, so neither the OTAs' offsets nor the absolute step enter.
+     - searched bench (rows cutoff_searched, search_time, search_agreement), searched_die bench
+       (row cutoff_searched_spread, 30 samples), search bench (row search_comparator)
    * - B3
      - Sixteen 5% codes reach only one step beyond the pin range, and ff_hot's nominal die already
        sat on the lowest pin code.
@@ -179,10 +182,11 @@ severity, the fix taken into the design, and the run that covers it. No limit wa
      - The sequencer resets every register while EN is low, so a searched code would be lost at
        each sleep.
      - high
-     - The code bus leaves the sequencer as a function of the static TRIM pins alone, without EN,
-       the clock or the reset. The searched code and its valid bit will sit in registers that
-       RST_N alone resets. Not built yet.
-     - logic bench checks CODE in sleep; the search's registers are listed in signoff/pending
+     - The searched code and its valid bit sit in registers that RST_N alone resets, written only
+       when a search ends. Outside a search CODE is the searched code with AUTO high and a valid
+       code, and 2 TRIM + 2 otherwise, without EN, the clock or the reset.
+     - logic bench (code kept over sleep, AUTO before any search, EN and RST_N during a search);
+       planted fault search_valid_cleared_by_en
    * - B5
      - The third-order budget counted OTA3 at 8 µA, where each OTA draws three times its IB.
      - medium
@@ -209,3 +213,17 @@ severity, the fix taken into the design, and the run that covers it. No limit wa
      - medium
      - The schematic has the four segments.
      - signoff/bias.toml (LVS merges the segments); the macro rows on the extracted bias
+   * - F4
+     - The search's divider tap at 0.700, the ideal Butterworth step fraction at 300 ns, kept code
+       12 at tt, 1.100 MHz, because the filter on transistors reaches 0.609 of its step there at
+       0.997 MHz (excess delay, the select's 3 ns and the sampling capacitor on VOUT).
+     - high
+     - The tap is 0.635, the fraction read on the filter itself at the boundary between codes
+       (doc/notes/search_threshold.md).
+     - searched bench, row cutoff_searched at every corner
+   * - F5
+     - CMP reached five trial registers in the sampling edge without a synchronizer, so a comparator
+       still moving at that edge could split one decision between them.
+     - medium
+     - One flop samples CMP, and the trial registers follow a clock later.
+     - logic bench (trial timing, one clock of decision per trial)

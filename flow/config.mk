@@ -15,8 +15,8 @@ export SDC_FILE = $(FLOW_SOURCE)gurbq_seq.sdc
 export CORNERS = slow fast
 
 # FLOORPLAN
-export DIE_AREA = 0 0 60 60
-export CORE_AREA = 5.52 5.44 54.28 54.4
+export DIE_AREA = 0 0 90 90
+export CORE_AREA = 5.52 5.44 84.64 84.32
 export PLACE_DENSITY = 0.5
 
 # REPAIR

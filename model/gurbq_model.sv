@@ -1,4 +1,4 @@
-// Real-number model of the gurbq filter macro with its wake-up sequencer.
+// Real-number model of the gurbq filter macro with its wake-up and trim-search sequencer.
 `timescale 1ns / 1ps
 
 module gurbq_model #(
@@ -18,14 +18,18 @@ module gurbq_model #(
   parameter real CF = 54e-15,       // VIN to VOUT through the input pair of the first OTA
 
   // BIAS AND TRIM
-  // The sequencer maps pin code k to internal code 2k + 2 of the bias's 19, and each internal
-  // code steps the bias current and gm by the factors below.
+  // The sequencer maps pin code k to internal code 2k + 2 of the bias's 19, or applies the searched
+  // code, and each internal code steps the bias current and gm by the factors below.
   parameter int  CODE_REFERENCE = 10,      // internal code at which GM1 to C2 hold
   parameter real CURRENT_STEP   = 1.075,
   parameter real GM_STEP        = 1.05,
   parameter real T_BIAS         = 0.14e-6, // s from EN to BIAS_OK
   parameter real BIAS_LEVEL     = 1.1,     // V of VDDA
   parameter real GOOD_RATIO     = 1.75,    // VDDA against VCM, the supply-good trip
+
+  // TRIM SEARCH COMPARATOR
+  parameter real THRESHOLD_FRACTION = 0.641, // of V_HIGH - V_LOW, the divider's tap
+  parameter real COMPARE_DELAY      = 0.0,   // s from VOUT crossing to CMP
 
   parameter real STEP = 0.1e-9      // s, forward Euler
 ) (
@@ -37,13 +41,18 @@ module gurbq_model #(
   input  logic       CLK,
   input  logic       RST_N,
   input  logic [2:0] TRIM,
-  output logic       READY
+  input  logic       CAL,
+  input  logic       AUTO,
+  output logic       READY,
+  output logic [4:0] CODE
 );
 
   // SEQUENCER
-  logic       RUN;
-  logic       BIAS_OK = 1'b0;
-  logic [4:0] CODE;
+  logic RUN;
+  logic BIAS_OK = 1'b0;
+  logic SEARCH, AZ1, AZ2;
+  logic LEVEL_HIGH;         // the sequencer's STEP, renamed because STEP is the Euler step here
+  logic CMP = 1'b0;
 
   gurbq_seq sequencer (
     .CLK    (CLK),
@@ -51,9 +60,16 @@ module gurbq_model #(
     .EN     (EN),
     .BIAS_OK(BIAS_OK),
     .TRIM   (TRIM),
+    .CAL    (CAL),
+    .AUTO   (AUTO),
+    .CMP    (CMP),
     .RUN    (RUN),
     .READY  (READY),
-    .CODE   (CODE)
+    .CODE   (CODE),
+    .SEARCH (SEARCH),
+    .AZ1    (AZ1),
+    .AZ2    (AZ2),
+    .STEP   (LEVEL_HIGH)
   );
 
   function automatic real clip(real value, real limit);
@@ -68,7 +84,10 @@ module gurbq_model #(
   real current_ratio, gm_ratio;
   real gm1, gm2, go1, go2, itail1, itail2;
   real current1 = 0.0, current2 = 0.0;
-  real vx = 0.0, vin_last = 0.0;
+  real vx = 0.0, filter_in = 0.0, filter_in_last = 0.0;
+  real v_low, v_high;
+  real held = 0.0;          // VOUT at the release of AZ2
+  logic decision = 1'b0;
 
   initial VOUT = 0.0;
 
@@ -90,22 +109,37 @@ module gurbq_model #(
     itail1 = ITAIL1 * current_ratio;
     itail2 = ITAIL2 * current_ratio;
 
+    // INPUT SELECT
+    // V_LOW = VDDA (1/2 - 1/60) and V_HIGH = VDDA (1/2 + 1/60) while SEARCH is high, else VIN
+    v_low     = VDDA * (1.0 / 2 - 1.0 / 60);
+    v_high    = VDDA * (1.0 / 2 + 1.0 / 60);
+    filter_in = SEARCH === 1'b1 ? (LEVEL_HIGH === 1'b1 ? v_high : v_low) : VIN;
+
     // OTAS
-    // I1 = lag(clip(gm1 (VIN - VOUT), itail1)) and I2 = lag(clip(gm2 (VX - VOUT), itail2))
-    current1 += (clip(gm1 * (VIN - VOUT), itail1) - current1) * lag_weight(LAG1);
+    // I1 = lag(clip(gm1 (FILT_IN - VOUT), itail1)) and I2 = lag(clip(gm2 (VX - VOUT), itail2))
+    current1 += (clip(gm1 * (filter_in - VOUT), itail1) - current1) * lag_weight(LAG1);
     current2 += (clip(gm2 * (vx - VOUT), itail2) - current2) * lag_weight(LAG2);
 
     // INTEGRATORS
     // C1 dVX/dt   = I1 - go1 (VX - VCM)
-    // C2 dVOUT/dt = I2 - go2 (VOUT - VCM) + CF dVIN/dt
+    // C2 dVOUT/dt = I2 - go2 (VOUT - VCM) + CF dFILT_IN/dt
     if (RUN === 1'b1) begin
       vx   = vx + STEP / C1 * (current1 - go1 * (vx - VCM));
-      VOUT = VOUT + STEP / C2 * (current2 - go2 * (VOUT - VCM)) + CF / C2 * (VIN - vin_last);
+      VOUT = VOUT + STEP / C2 * (current2 - go2 * (VOUT - VCM)) + CF / C2 * (filter_in - filter_in_last);
     end else begin
       vx   = VCM;
       VOUT = VCM;
     end
-    vin_last = VIN;
+    filter_in_last = filter_in;
+
+    // COMPARATOR
+    // The auto-zero tracks VOUT while AZ2 is high and holds it from its release.
+    // CMP = (VOUT - held) > THRESHOLD_FRACTION (V_HIGH - V_LOW), and is low without SEARCH
+    if (AZ2 === 1'b1) held = VOUT;
+    if ((SEARCH === 1'b1 && VOUT - held > THRESHOLD_FRACTION * (v_high - v_low)) != decision) begin
+      decision = !decision;
+      CMP <= #(COMPARE_DELAY * 1e9) decision;
+    end
   end
 
 endmodule

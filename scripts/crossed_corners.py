@@ -3,8 +3,10 @@
 
 Runs bench/ac.sp on the extracted core and the schematic of the other blocks, for every transistor corner (tt ss ff sf fs) with res and cap
 low, typical and high, at -40, 27 and 125 C and 1.62 and 1.98 V. Each run searches its own code on
-the nominal search copy at 27 C and 1.8 V. Prints one line for each corner pair and exits 1 if a
-cutoff lies outside the limits or if any run fails.
+the nominal search copy at 27 C and 1.8 V. With --searched, bench/searched_window.sp runs once for
+each corner pair instead: the on-chip search's decisions at 27 C and 1.8 V pick an internal code,
+and the deck reads that code's cutoff over the same temperatures and supplies. Prints one line for
+each corner pair and exits 1 if a cutoff lies outside the limits or if any run fails.
 """
 import argparse
 import os
@@ -17,12 +19,38 @@ from decks import PROCESSES, ROOT, SPICEINIT, inline, macro_head, ngspice
 RESCAPS = ("low", "typical", "high")
 POINTS = [(temp, vdd) for temp in (-40, 27, 125) for vdd in (1.62, 1.98)]
 FIGURE = re.compile(r"^\s*(trim_code|f3db_mhz)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+WINDOW = re.compile(r"^\s*(warm_code|warm_low_mhz|warm_high_mhz)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
 def deck(process, rescap, temp, vdd):
     lines = macro_head(f"gurbq ac at {process}, res and cap {rescap}, {temp} C, {vdd} V", process, rescap, temp, vdd)
     lines += inline(os.path.join(ROOT, "bench", "ac.sp"), skip=("spice/gurbq_core.spice",))[1:]
     return "".join(lines)
+
+
+def searched_deck(process, rescap):
+    lines = macro_head(f"gurbq searched window at {process}, res and cap {rescap}", process, rescap, 27, 1.8)
+    lines += inline(os.path.join(ROOT, "bench", "searched_window.sp"), skip=("spice/gurbq_core.spice",))[1:]
+    return "".join(lines)
+
+
+def window_figures(output):
+    """Searched code and lowest and highest cutoff of one searched_window run; None if any is missing or printed twice."""
+    found = {}
+    for name, value in WINDOW.findall(output):
+        if name in found:
+            return None
+        found[name] = float(value)
+    if set(found) != {"warm_code", "warm_low_mhz", "warm_high_mhz"}:
+        return None
+    return int(found["warm_code"]), found["warm_low_mhz"], found["warm_high_mhz"]
+
+
+def searched(job):
+    done = ngspice(searched_deck(*job), timeout=900, spiceinit=SPICEINIT)
+    if done is None or done.returncode != 0:
+        return None
+    return window_figures(done.stdout)
 
 
 def figures(output):
@@ -60,7 +88,24 @@ def main():
     parser.add_argument("--jobs", type=int, default=min(8, os.cpu_count() or 1))
     parser.add_argument("--min", type=float, default=0.92)
     parser.add_argument("--max", type=float, default=1.08)
+    parser.add_argument("--searched", action="store_true", help="codes from the on-chip search's decisions")
     args = parser.parse_args()
+    if args.searched:
+        pairs = [(process, rescap) for process in PROCESSES for rescap in RESCAPS]
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            found = dict(zip(pairs, pool.map(searched, pairs)))
+        failed = False
+        print("process  res/cap  code  lowest MHz  highest MHz")
+        for process, rescap in pairs:
+            if found[(process, rescap)] is None:
+                print(f"{process:7}  {rescap:7}  run failed")
+                failed = True
+                continue
+            code, lowest, highest = found[(process, rescap)]
+            miss = lowest < args.min or highest > args.max
+            failed |= miss
+            print(f"{process:7}  {rescap:7}  {code:4}  {lowest:10.4f}  {highest:11.4f}{'  outside' if miss else ''}")
+        return 1 if failed else 0
     jobs = [(process, rescap, temp, vdd) for process in PROCESSES for rescap in RESCAPS for temp, vdd in POINTS]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = dict(zip(jobs, pool.map(simulate, jobs)))

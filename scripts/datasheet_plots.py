@@ -25,16 +25,13 @@ CORNERS = {
 }
 PROCESSES = {"tt": ("tt", "typical"), "ss, res and cap high": ("ss", "high"), "ff, res and cap low": ("ff", "low")}
 TEMPERATURES = (-40, -15, 0, 27, 50, 75, 100, 125)
-KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
-                         "sky130_fd_sc_hd.spice")
 
 
 def deck(bench, process, rescap, temp, vdd, data=None, vectors=""):
     lines = macro_head(f"gurbq {bench} at {process}, res and cap {rescap}, {temp} C, {vdd} V", process, rescap, temp, vdd)
     lines += [".option reltol=1e-4\n"]  # as in signoff/gurbq.toml, or the sequencer's registers lose their state
-    if bench == "wakeup":
-        lines += [f".include {KIT_CELLS}\n"]
     body = inline(os.path.join(ROOT, "bench", f"{bench}.sp"), skip=("spice/gurbq_core.spice",))[1:]
+    body = [line.replace("$ROOT", ROOT) for line in body]
     if data:
         end = max(index for index, line in enumerate(body) if line.strip().lower() == ".endc")
         body[end:end] = ["set wr_singlescale\n", f"wrdata {data} {vectors}\n"]

@@ -9,7 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COMBINED = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
 RESCAP = {"low": "low", "typical": "nom", "high": "high"}
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-LEAVES = ("gurbq_clamp", "gurbq_drv", "gurbq_good")
+LEAVES = ("gurbq_clamp", "gurbq_drv", "gurbq_good", "gurbq_search")
 DRAWN = [os.path.join(ROOT, "build", "extracted", f"{cell}.spice") for cell in ("gurbq_core", "gurbq_bias")]
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 

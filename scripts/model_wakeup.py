@@ -3,11 +3,11 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
-from model import PARAMETERS, ROOT, figures, overrides, run  # noqa: E402
+from model import LADDER, PARAMETERS, ROOT, figures, overrides, run  # noqa: E402
 
 # The model bench's run at one corner: its figures and the corner's supply
 source = Path(sys.argv[1])
-measured = figures((source / "command.log").read_text(), [*PARAMETERS, "internal_code"], f"{source}/command.log")
+measured = figures((source / "command.log").read_text(), [*PARAMETERS, *LADDER, "internal_code"], f"{source}/command.log")
 code = int(measured.pop("internal_code"))
 vdd = re.search(r"(?m)^\.param vdd=(\S+)$", (source / "header.spice").read_text())[1]
 

@@ -9,6 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 from decks import PROCESSES, SPICEINIT, inline, model_header, ngspice  # noqa: E402
 import crossed_corners  # noqa: E402
+import search_histogram  # noqa: E402
 CASES = os.path.join(ROOT, "tests", "cases")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)")
 EXPECT = re.compile(r"^\*\s*expect\s+(\S+)\s+(\S+)(?:\s+(\S+))?")
@@ -109,6 +110,29 @@ def sweep_cases():
         ("sweep refuses a failed run", crossed_corners.summary([low, None]) is None),
         ("sweep refuses codes that differ", crossed_corners.summary([low, (5, 1.0)]) is None),
         ("sweep refuses no runs", crossed_corners.summary([]) is None),
+        ("searched sweep reads code and window",
+         crossed_corners.window_figures("warm_code = 10\nwarm_low_mhz = 0.962\nwarm_high_mhz = 1.010\n") == (10, 0.962, 1.010)),
+        ("searched sweep refuses a missing end", crossed_corners.window_figures("warm_code = 10\nwarm_low_mhz = 0.962\n") is None),
+        ("searched sweep refuses a code printed twice",
+         crossed_corners.window_figures("warm_code = 10\nwarm_code = 11\nwarm_low_mhz = 0.9\nwarm_high_mhz = 1.0\n") is None),
+    ]
+    return [(name, good, "unexpected result") for name, good in checks]
+
+
+def histogram_cases():
+    read = search_histogram.sample_figures
+
+    def near(found, mean, sigma):
+        return found is not None and abs(found[0] - mean) < 1e-9 and abs(found[1] - sigma) < 1e-9
+
+    checks = [
+        ("histogram reads code and cutoff", read("die_code = 12\ndie_f3db_mhz = 1.0125\n") == (12, 1.0125)),
+        ("histogram refuses a missing cutoff", read("die_code = 12\n") is None),
+        ("histogram refuses a cutoff printed twice", read("die_code = 3\ndie_f3db_mhz = 1.0\ndie_f3db_mhz = 0.9\n") is None),
+        ("histogram refuses a garbled cutoff", read("die_code = 3\ndie_f3db_mhz = nan\n") is None),
+        ("histogram spread, low first", near(search_histogram.spread([0.98, 1.02, 1.0]), 1.0, 0.02)),
+        ("histogram spread, high first", near(search_histogram.spread([1.02, 0.98, 1.0]), 1.0, 0.02)),
+        ("histogram refuses one sample", search_histogram.spread([1.0]) is None),
     ]
     return [(name, good, "unexpected result") for name, good in checks]
 
@@ -128,6 +152,7 @@ def main():
 
     # CROSSED-CORNER SWEEP
     results += sweep_cases()
+    results += histogram_cases()
 
     # DEVICE MODELS
     # A geometry known to lack a model must be caught, or the device check itself is broken.

@@ -5,10 +5,12 @@ module reset_tb;
 
   // Every case starts from power-up with all inputs unknown, then drives EN and BIAS_OK to
   // 0, 1 or X before reset, to 0 or 1 in reset, and runs or stops the clock in reset. The static
-  // TRIM pins take one of their eight codes before reset, each in turn over the cases.
-  localparam int CASES = 3 * 3 * 2 * 2 * 3;
+  // TRIM pins take one of their eight codes before reset, each in turn over the cases. CAL, AUTO
+  // and CMP take each of their eight combinations of levels before reset and keep them.
+  localparam int CASES = 3 * 3 * 2 * 2 * 3 * 8;
 
-  logic [CASES-1:0] en, bias_ok, rst_n, clk, run, ready;
+  logic [CASES-1:0] en, bias_ok, rst_n, clk, cal, auto, cmp;
+  logic [CASES-1:0] run, ready, search, az1, az2, step;
   logic [2:0]       trim [CASES];
   wire  [4:0]       code [CASES];
   int unknown = 0;
@@ -20,9 +22,16 @@ module reset_tb;
       .EN     (en[i]),
       .BIAS_OK(bias_ok[i]),
       .TRIM   (trim[i]),
+      .CAL    (cal[i]),
+      .AUTO   (auto[i]),
+      .CMP    (cmp[i]),
       .RUN    (run[i]),
       .READY  (ready[i]),
-      .CODE   (code[i])
+      .CODE   (code[i]),
+      .SEARCH (search[i]),
+      .AZ1    (az1[i]),
+      .AZ2    (az2[i]),
+      .STEP   (step[i])
     );
   end
 
@@ -45,20 +54,22 @@ module reset_tb;
     end
   end
 
+  task automatic report(input logic value, input string name, input string when, input int i);
+    if ($isunknown(value)) begin
+      unknown++;
+      $display("%s unknown %s in case %0d", name, when, i);
+    end
+  endtask
+
   task automatic count_unknown(input string when);
     for (int i = 0; i < CASES; i++) begin
-      if ($isunknown(run[i])) begin
-        unknown++;
-        $display("RUN unknown %s in case %0d", when, i);
-      end
-      if ($isunknown(ready[i])) begin
-        unknown++;
-        $display("READY unknown %s in case %0d", when, i);
-      end
-      if ($isunknown(code[i])) begin
-        unknown++;
-        $display("CODE unknown %s in case %0d", when, i);
-      end
+      report(run[i], "RUN", when, i);
+      report(ready[i], "READY", when, i);
+      report(^code[i], "CODE", when, i);
+      report(search[i], "SEARCH", when, i);
+      report(az1[i], "AZ1", when, i);
+      report(az2[i], "AZ2", when, i);
+      report(step[i], "STEP", when, i);
     end
   endtask
 
@@ -66,6 +77,9 @@ module reset_tb;
     en      = 'x;
     bias_ok = 'x;
     rst_n   = 'x;
+    cal     = 'x;
+    auto    = 'x;
+    cmp     = 'x;
     for (int i = 0; i < CASES; i++) trim[i] = 'x;
 
     // BEFORE RESET
@@ -74,6 +88,9 @@ module reset_tb;
       en[i]      = level(i / 36 % 3);
       bias_ok[i] = level(i / 12 % 3);
       trim[i]    = 3'(i % 8);
+      cal[i]     = i / 108 % 2;
+      auto[i]    = i / 216 % 2;
+      cmp[i]     = i / 432 % 2;
     end
     #400;
 
