@@ -10,7 +10,10 @@ at ± its tail current and passed through a first-order lag that gives the phase
 and both nodes sit at VCM while RUN is low. BIAS_OK rises T_BIAS after EN while VDDA is above
 BIAS_LEVEL and above 1.75 VCM (the level trip of gurbq_good), and the OTAs have no current before
 it. rtl/gurbq_seq.sv runs beside the equations and gives RUN, READY and the internal code, and an
-internal code away from the measured one scales the currents by 1.075 and gm by 1.05 per code.
+internal code away from the measured one scales the currents by CURRENT_STEP and gm by GM_STEP per
+code. The model bench measures both steps at each corner (below). During a trim search the OTA1
+equation takes V_LOW or V_HIGH in place of VIN, and the comparator is its equation: it holds VOUT
+as AZ2 falls and gives CMP = (VOUT − held) > THRESHOLD_FRACTION (V_HIGH − V_LOW).
 
 ## Parameters from the transistors
 
@@ -70,3 +73,26 @@ same sign-off run, so the model's figure at the measured code agrees. Away from 
 rest on the fixed steps above and on a bias start-up that does not change with the code, which we
 have not compared with the transistors code by code. READY comes from the
 sequencer's clocks alone, so its margin over the output shrinks to 0.66 µs at pin code 0.
+
+## Ladder, search and wake-up at each corner
+
+Since commit 7a728aa the model bench also runs the OTA deck at internal codes 0 and 18 and takes
+GM_STEP and CURRENT_STEP as the eighteenth root of the ratio of gm1 + gm2 and of the tail currents
+between them. It then runs the model's own search and reads the cutoff on the code that the model
+keeps, on the model and on the transistors, and the wake-up at the corner's pin code, 200 mV above
+VCM, on the model and on a transistor deck with the sequencer's RTL (bench/model_wake.inc). From
+`signoff run signoff/gurbq.toml` in CI on commit 7a728aa, core and bias extracted:
+
+| Corner | GM_STEP | CURRENT_STEP | Model's code | Cutoff on it, transistors and model | Wake-up, transistors and model |
+|---|---|---|---|---|---|
+| tt | 1.0491 | 1.0728 | 10 | 0.9971 and 0.9926 MHz (−0.45%) | 1.757 and 1.751 µs (−0.37%) |
+| ss_cold | 1.0550 | 1.0736 | 15 | 0.9678 and 0.9597 MHz (−0.84%) | 1.857 and 1.869 µs (+0.62%) |
+| ff_hot | 1.0411 | 1.0641 | 3 | 1.0003 and 0.9975 MHz (−0.28%) | 1.692 and 1.670 µs (−1.33%) |
+
+The transistors' own search keeps 16 at ss_cold and 4 at ff_hot, so the model's boundary between
+codes sits a fraction of a step lower there. We have not traced the difference. The model's
+comparator has no offset or delay, and each OTA's excess delay is a single pole, and either can
+move the boundary by that much. The wake-up figures replace the record at tt above as the
+comparison at the corner's code, and rows model_searched_agreement (±3%) and
+model_wakeup_agreement (±5%) now hold them in CI.
+

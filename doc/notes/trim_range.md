@@ -74,3 +74,32 @@ and ff with res and cap high and fs with res and cap low fall to 0.909 and 0.908
 come from the 10% steps of the pin codes together with drift windows of 9 to 10% at the codes far
 from the flattest one (doc/notes/cutoff_drift_span.md). The internal codes between the pin codes,
 and the two beyond each end, are for the on-chip search.
+
+## With the on-chip search
+
+`make crossed-searched` on the tree of commit 7a728aa (core and bias extracted, the other blocks
+as schematics) runs bench/searched_window.sp for each pair: the search's decisions at 27 C and
+1.8 V pick an internal code, and that code is read at −40, 27 and 125 C and 1.62 and 1.98 V.
+
+| Transistors | res and cap | Internal code | Lowest MHz | Highest MHz |
+|---|---|---|---|---|
+| tt | low | 3 | 0.9524 | 1.0354 |
+| tt | typical | 10 | 0.9621 | 1.0102 |
+| tt | high | 16 | 0.9288 | 1.0218 |
+| ss | low | 3 | 0.9876 | 1.0716 |
+| ss | typical | 10 | 0.9881 | 1.0429 |
+| ss | high | 16 | 0.9464 | 1.0489 |
+| ff | low | 4 | 0.9664 | 1.0464 |
+| ff | typical | 11 | 0.9756 | 1.0268 |
+| ff | high | 17 | 0.9464 | 1.0491 |
+| sf | low | 3 | 0.9468 | 1.0322 |
+| sf | typical | 10 | 0.9609 | 1.0077 |
+| sf | high | 16 | 0.9273 | 1.0156 |
+| fs | low | 3 | 0.9586 | 1.0405 |
+| fs | typical | 10 | 0.9605 | 1.0135 |
+| fs | high | 16 | 0.9241 | 1.0285 |
+
+Every pair holds 0.92 to 1.08 MHz. The three pairs that miss on their pin codes take an odd
+internal code (3 for tt and fs with res and cap low) or one beyond the pin range (17 for ff with
+res and cap high). The narrowest margins are fs with res and cap high at 0.924 MHz and ss with res
+and cap low at 1.072 MHz.
