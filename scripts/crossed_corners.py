@@ -14,7 +14,7 @@ import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from decks import PROCESSES, ROOT, SPICEINIT, inline, macro_head, ngspice
+from decks import PROCESSES, ROOT, SPICEINIT, inline, macro_head, ngspice, printed_once
 
 RESCAPS = ("low", "typical", "high")
 POINTS = [(temp, vdd) for temp in (-40, 27, 125) for vdd in (1.62, 1.98)]
@@ -36,14 +36,8 @@ def searched_deck(process, rescap):
 
 def window_figures(output):
     """Searched code and lowest and highest cutoff of one searched_window run; None if any is missing or printed twice."""
-    found = {}
-    for name, value in WINDOW.findall(output):
-        if name in found:
-            return None
-        found[name] = float(value)
-    if set(found) != {"warm_code", "warm_low_mhz", "warm_high_mhz"}:
-        return None
-    return int(found["warm_code"]), found["warm_low_mhz"], found["warm_high_mhz"]
+    found = printed_once(output, WINDOW, ("warm_code", "warm_low_mhz", "warm_high_mhz"))
+    return None if found is None else (int(found["warm_code"]), found["warm_low_mhz"], found["warm_high_mhz"])
 
 
 def searched(job):
@@ -55,14 +49,8 @@ def searched(job):
 
 def figures(output):
     """Trim code and cutoff of one ac run; None if either is missing or printed twice."""
-    found = {}
-    for name, value in FIGURE.findall(output):
-        if name in found:
-            return None
-        found[name] = float(value)
-    if set(found) != {"trim_code", "f3db_mhz"}:
-        return None
-    return int(found["trim_code"]), found["f3db_mhz"]
+    found = printed_once(output, FIGURE, ("trim_code", "f3db_mhz"))
+    return None if found is None else (int(found["trim_code"]), found["f3db_mhz"])
 
 
 def summary(results):
@@ -90,38 +78,25 @@ def main():
     parser.add_argument("--max", type=float, default=1.08)
     parser.add_argument("--searched", action="store_true", help="codes from the on-chip search's decisions")
     args = parser.parse_args()
-    if args.searched:
-        pairs = [(process, rescap) for process in PROCESSES for rescap in RESCAPS]
-        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            found = dict(zip(pairs, pool.map(searched, pairs)))
-        failed = False
-        print("process  res/cap  code  lowest MHz  highest MHz")
-        for process, rescap in pairs:
-            if found[(process, rescap)] is None:
-                print(f"{process:7}  {rescap:7}  run failed")
-                failed = True
-                continue
-            code, lowest, highest = found[(process, rescap)]
-            miss = lowest < args.min or highest > args.max
-            failed |= miss
-            print(f"{process:7}  {rescap:7}  {code:4}  {lowest:10.4f}  {highest:11.4f}{'  outside' if miss else ''}")
-        return 1 if failed else 0
-    jobs = [(process, rescap, temp, vdd) for process in PROCESSES for rescap in RESCAPS for temp, vdd in POINTS]
+    pairs = [(process, rescap) for process in PROCESSES for rescap in RESCAPS]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = dict(zip(jobs, pool.map(simulate, jobs)))
+        if args.searched:
+            found = dict(zip(pairs, pool.map(searched, pairs)))
+        else:
+            jobs = [(process, rescap, temp, vdd) for process, rescap in pairs for temp, vdd in POINTS]
+            results = dict(zip(jobs, pool.map(simulate, jobs)))
+            found = {pair: summary([results[(*pair, temp, vdd)] for temp, vdd in POINTS]) for pair in pairs}
     failed = False
     print("process  res/cap  code  lowest MHz  highest MHz")
-    for process in PROCESSES:
-        for rescap in RESCAPS:
-            found = summary([results[(process, rescap, temp, vdd)] for temp, vdd in POINTS])
-            if found is None:
-                print(f"{process:7}  {rescap:7}  run failed")
-                failed = True
-                continue
-            code, lowest, highest = found
-            miss = lowest < args.min or highest > args.max
-            failed |= miss
-            print(f"{process:7}  {rescap:7}  {code:4}  {lowest:10.4f}  {highest:11.4f}{'  outside' if miss else ''}")
+    for process, rescap in pairs:
+        if found[(process, rescap)] is None:
+            print(f"{process:7}  {rescap:7}  run failed")
+            failed = True
+            continue
+        code, lowest, highest = found[(process, rescap)]
+        miss = lowest < args.min or highest > args.max
+        failed |= miss
+        print(f"{process:7}  {rescap:7}  {code:4}  {lowest:10.4f}  {highest:11.4f}{'  outside' if miss else ''}")
     return 1 if failed else 0
 
 

@@ -14,6 +14,17 @@ DRAWN = [os.path.join(ROOT, "build", "extracted", f"{cell}.spice") for cell in (
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 
 
+def printed_once(output, pattern, names):
+    """Figures matched by pattern (name and value groups), as floats by name; None if one of names is
+    missing or any is printed twice."""
+    found = {}
+    for name, value in pattern.findall(output):
+        if name in found:
+            return None
+        found[name] = float(value)
+    return found if set(found) == set(names) else None
+
+
 def model_header(process, rescap="typical"):
     # The continuous models load in a fraction of the time that the .lib call takes.
     # The kit moves res and cap together: both low, both typical or both high.

@@ -12,17 +12,15 @@ import re
 import sys
 from pathlib import Path
 
+from decks import printed_once
+
 FIGURE = re.compile(r"^\s*(die_code|die_f3db_mhz)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
 def sample_figures(text):
     """Code and cutoff of one sample's log, or None if either is missing or printed twice."""
-    found = {}
-    for name, value in FIGURE.findall(text):
-        if name in found:
-            return None
-        found[name] = float(value)
-    if set(found) != {"die_code", "die_f3db_mhz"} or not all(math.isfinite(value) for value in found.values()):
+    found = printed_once(text, FIGURE, ("die_code", "die_f3db_mhz"))
+    if found is None or not all(math.isfinite(value) for value in found.values()):
         return None
     return int(found["die_code"]), found["die_f3db_mhz"]
 
