@@ -124,8 +124,8 @@ module gurbq_seq #(
   endfunction
 
   // COUNT
-  // The count runs on every clock and is cleared only by a search start and at the end of each
-  // level and each measurement. A phase ends at a fixed value of the run, and the first value
+  // The count runs on every clock but in DONE and is cleared only by a search start and at the end
+  // of each level and each measurement. A phase ends at a fixed value of the run, and the first value
   // that has all the set bits of the end value is the end value itself, so only those bits are
   // compared.
   function automatic logic reached(input logic [WIDTH-1:0] count, input int value);
