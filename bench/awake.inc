@@ -8,11 +8,7 @@ RRUN run_src run 1k
 
 * CODE BUS
 * The bench drives the internal code as the sequencer makes it from the TRIM pins.
-VCODE0 code0 0 {vccd_run*(code - 2*floor(code/2))}
-VCODE1 code1 0 {vccd_run*(floor(code/2) - 2*floor(code/4))}
-VCODE2 code2 0 {vccd_run*(floor(code/4) - 2*floor(code/8))}
-VCODE3 code3 0 {vccd_run*(floor(code/8) - 2*floor(code/16))}
-VCODE4 code4 0 {vccd_run*floor(code/16)}
+XCODE code0 code1 code2 code3 code4 gurbq_code_bus value={code} level={vccd_run}
 
 * SEARCH PINS
 .include bench/search_pins.inc

@@ -21,9 +21,8 @@ XADC vout 0 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 
 .control
 save vout
-ac dec 100 1e3 20e6
-let response_db = vdb(vout)
-.include bench/measure/cutoff.inc
+set response_node = vout
+.include bench/measure/sweep.inc
 let gain_10k_db = response_10k_db
 let peaking_db = response_peaking_db
 let f3db_mhz = response_3db_hz/1e6

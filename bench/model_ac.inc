@@ -12,8 +12,7 @@ save vout search_vout
 set search_node = search_vout
 .include bench/trim_search.inc
 
-ac dec 100 1e3 20e6
-let response_db = vdb(vout)
-.include bench/measure/cutoff.inc
+set response_node = vout
+.include bench/measure/sweep.inc
 print response_3db_hz
 .endc

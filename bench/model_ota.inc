@@ -6,11 +6,7 @@
 
 * CODE PINS
 * The deck drives the internal code, as the sequencer does from the TRIM pins.
-VCODE0 code0 0 {vccd_run*(code - 2*floor(code/2))}
-VCODE1 code1 0 {vccd_run*(floor(code/2) - 2*floor(code/4))}
-VCODE2 code2 0 {vccd_run*(floor(code/4) - 2*floor(code/8))}
-VCODE3 code3 0 {vccd_run*(floor(code/8) - 2*floor(code/16))}
-VCODE4 code4 0 {vccd_run*floor(code/16)}
+XCODE code0 code1 code2 code3 code4 gurbq_code_bus value={code} level={vccd_run}
 
 VEN en_src 0 PWL(0 {vccd_run} 200n {vccd_run} 205n 0 1.2u 0 1.205u {vccd_run})
 REN en_src en 1k

@@ -16,9 +16,6 @@ VIN_SEARCH search_vin_src 0 DC {searching > 0.5 ? 0.9 : 0} AC 1
 RIN_SEARCH search_vin_src search_vin 1k
 XTOP_SEARCH search_vdda 0 search_vdda search_vin search_vout search_vcm search_vdda search_vdda
 + search_code0 search_code1 search_code2 search_code3 search_code4 search_bias_ok gurbq_nominal_die
-VCODE0_SEARCH search_code0 0 {searching > 0.5 ? 1.8*(code - 2*floor(code/2)) : 0}
-VCODE1_SEARCH search_code1 0 {searching > 0.5 ? 1.8*(floor(code/2) - 2*floor(code/4)) : 0}
-VCODE2_SEARCH search_code2 0 {searching > 0.5 ? 1.8*(floor(code/4) - 2*floor(code/8)) : 0}
-VCODE3_SEARCH search_code3 0 {searching > 0.5 ? 1.8*(floor(code/8) - 2*floor(code/16)) : 0}
-VCODE4_SEARCH search_code4 0 {searching > 0.5 ? 1.8*floor(code/16) : 0}
+XCODE_SEARCH search_code0 search_code1 search_code2 search_code3 search_code4 gurbq_code_bus
++ value={code} level={searching > 0.5 ? 1.8 : 0}
 XADC_SEARCH search_vout 0 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65

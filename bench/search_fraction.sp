@@ -32,10 +32,8 @@ while fraction_code <= last_code
   destroy all
   alterparam hold_search = 0
   reset
-  ac dec 100 1e3 20e6
-  let response_3db_hz = 0
-  let response_db = vdb(vout)
-.include bench/measure/cutoff.inc
+  set response_node = vout
+.include bench/measure/sweep.inc
   echo "fraction code $&fraction_code cutoff $&response_3db_hz step_fraction $&step_fraction tap $&tap_fraction cmp $&fraction_cmp"
   destroy all
   let fraction_code = fraction_code + 1

@@ -13,10 +13,8 @@ set search_node = vout
 
 * SEARCH AND CUTOFF AT THE CORNER
 .include bench/search_steps.inc
-ac dec 100 1e3 20e6
-let response_3db_hz = 0
-let response_db = vdb(vout)
-.include bench/measure/cutoff.inc
+set response_node = vout
+.include bench/measure/sweep.inc
 let die_code = step_code
 let die_f3db_mhz = response_3db_hz / 1e6
 print die_code die_f3db_mhz

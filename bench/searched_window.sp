@@ -38,10 +38,8 @@ alterparam reading = 1
 alterparam vdd_reading = 1.8
 reset
 option temp = 125
-ac dec 100 1e3 20e6
-let response_3db_hz = 0
-let response_db = vdb(vout)
-.include bench/measure/cutoff.inc
+set response_node = vout
+.include bench/measure/sweep.inc
 let cold_code = step_code
 let cold_hot_mhz = response_3db_hz / 1e6
 print cold_code cold_hot_mhz

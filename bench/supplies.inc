@@ -1,3 +1,5 @@
+.include bench/code_bus.inc
+
 * SUPPLIES
 * searching = 1 runs at 27 C and 1.8 V for the trim search, on the macro itself or on the search copy,
 * and reading = 1 runs VDDA at vdd_reading for a drift window. trim is the pin code and code the

@@ -8,10 +8,8 @@ while ladder_code < ladder_codes
   alterparam code = $&ladder_code
   reset
   option temp = 27
-  ac dec 100 1e3 20e6
-  let response_3db_hz = 0
-  let response_db = vdb($search_node)
-.include bench/measure/cutoff.inc
+  set response_node = $search_node
+.include bench/measure/sweep.inc
   let ladder_mhz = response_3db_hz / 1e6
   echo "ladder code $&ladder_code cutoff $&ladder_mhz MHz"
   if ladder_code > 0

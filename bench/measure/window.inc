@@ -12,10 +12,8 @@ alterparam reading = 1
 alterparam vdd_reading = 1.8
 reset
 option temp = 27
-ac dec 100 1e3 20e6
-let response_3db_hz = 0
-let response_db = vdb($search_node)
-.include bench/measure/cutoff.inc
+set response_node = $search_node
+.include bench/measure/sweep.inc
 let window_reference_hz = response_3db_hz
 destroy all
 foreach window_temp -40 27 125
@@ -23,10 +21,8 @@ foreach window_temp -40 27 125
     alterparam vdd_reading = $window_vdd
     reset
     option temp = $window_temp
-    ac dec 100 1e3 20e6
-    let response_3db_hz = 0
-    let response_db = vdb($search_node)
-.include bench/measure/cutoff.inc
+    set response_node = $search_node
+.include bench/measure/sweep.inc
     let window_f3db_mhz = response_3db_hz / 1e6
     echo "window $window_temp C $window_vdd V cutoff $&window_f3db_mhz MHz"
     print window_f3db_mhz

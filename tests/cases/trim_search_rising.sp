@@ -1,6 +1,7 @@
 trim search on a low-pass whose cutoff is rising with the code, run at -40 C and 1.62 V
 * expect trim_code 3 0
 * expect internal_code 8 0
+* expect trim_sweeps 2 0
 * expect corner_temp -40 0.01
 * expect corner_supply 1.62 0.001
 * Outside the search the cutoff is halved and the supply is the corner's, so a search that ran at the

@@ -1,6 +1,7 @@
 trim search between two codes that straddle 1 MHz unequally, run at -40 C and 1.62 V
 * expect trim_code 4 0
 * expect internal_code 10 0
+* expect trim_sweeps 2 0
 * expect corner_temp -40 0.01
 * expect corner_supply 1.62 0.001
 * Code 3 gives 0.96 MHz and code 4 gives 1.05 MHz. A search aimed at 1 MHz takes code 3, one aimed
