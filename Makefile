@@ -3,7 +3,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 NO_USE := sky130_fd_sc_hd__lpflow_*
 
-.PHONY: all seq caps layout model model-wakeup plots function flow test crossed crossed-searched crossings search-fraction search-window signoff check clean
+.PHONY: all seq caps layout model model-wakeup plots function flow test crossed crossed-searched crossings search-fraction search-window search-clock signoff check clean
 
 all: seq caps layout model
 
@@ -124,6 +124,12 @@ search-window: all
 	signoff extract signoff/core.toml gurbq_core
 	signoff extract signoff/bias.toml gurbq_bias
 	signoff sim signoff/gurbq.toml searched_window --corner tt --samples 30 --out build/search_window
+
+# SEARCH AGAINST A CLOCK 2% OFF, OUTSIDE CI: recorded in doc/notes/search_clock.md
+search-clock: all
+	signoff extract signoff/core.toml gurbq_core
+	signoff extract signoff/bias.toml gurbq_bias
+	signoff sim signoff/gurbq.toml searched --corner tt --at clk_period=102.04e-9,98.04e-9 --out build/search_clock
 
 signoff: all
 	signoff run signoff/core.toml

@@ -2,21 +2,19 @@ gurbq ac response with the trim code of the process corner
 .include spice/gurbq_core.spice
 .include spice/gurbq_top.spice
 .include bench/awake.inc
-.include bench/search_copy.inc
 
 * INPUT
 VSIG vin_src 0 DC {vdda_run/2} AC 1
 RIN vin_src vin 1k
 
 .control
-save vout search_vout
-set search_node = search_vout
+save vout
+set search_node = vout
 .include bench/trim_search.inc
 
 * RESPONSE AT THE CORNER
-ac dec 100 1e3 20e6
-let response_db = vdb(vout)
-.include bench/measure/cutoff.inc
+set response_node = vout
+.include bench/measure/sweep.inc
 let gain_10k_db = response_10k_db
 let peaking_db = response_peaking_db
 let f3db_mhz = response_3db_hz/1e6

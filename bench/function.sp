@@ -3,21 +3,21 @@ gurbq woken by its sequencer, 200 kHz tone against 4 MHz tone
 .include spice/gurbq_top.spice
 .include bench/seq_rtl.inc
 .include bench/sequenced.inc
+.include bench/search_hold.inc
 XSEQ clk rst_n en bias_ok trim0 trim1 trim2 cal auto cmp run ready code0 code1 code2 code3 code4
 + search az1 az2 step vccd 0 gurbq_seq_rtl
-.include bench/search_copy.inc
 
 * ENABLE
-VEN en_src 0 PWL(0 0 0.5u 0 0.505u {vccd_run})
+VEN en_src 0 PWL(0 {en_rest} 0.5u {en_rest} 0.505u {vccd_run})
 REN en_src en 1k
 
 * TWO TONES OF 40 MV AROUND VCM
-VSIG vin_src 0 SIN({vdda_run/2} 40m 200k 0 0 0)
+VSIG vin_src 0 DC {vdda_run/2} AC 1 SIN({vdda_run/2} 40m 200k 0 0 0)
 VALIAS vin_alias vin_src SIN(0 40m 4meg 0 0 0)
 RIN vin_alias vin 1k
 
 .control
-set search_node = search_vout
+set search_node = vout
 .include bench/trim_search.inc
 
 * WAKE AND FILTER

@@ -1,15 +1,9 @@
 import math
 import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$", re.M)
-TROUBLE = re.compile(r"^\s*(error|fatal)\b|error:|failed!|aborted|timestep too small|unable to open|unknown subckt|"
-                     r"no such command|undefined parameter", re.I | re.M)
+from commands import ROOT, fail, figures, ngspice, run, sequencer_rtl
 
 # Names that bench/model_ota.inc prints, with the model's parameter and the scale to SI units
 PARAMETERS = {
@@ -22,27 +16,6 @@ POSITIVE = {"gm1_us", "gm2_us", "itail1_ua", "itail2_ua", "c1_pf", "c2_pf", "t_b
 # Steps per internal code, taken across the bias's whole range
 LADDER = {"gm_step": ("GM_STEP", 1.0), "current_step": ("CURRENT_STEP", 1.0)}
 TOP_CODE = 18
-
-
-def fail(message):
-    sys.exit(f"model bench: {message}")
-
-
-def figures(text, names, source):
-    found = {name.lower(): float(value) for name, value in FIGURE.findall(text)}
-    missing = [name for name in names if not math.isfinite(found.get(name, math.nan))]
-    if missing:
-        fail(f"{source} gave no {', '.join(missing)}")
-    return {name: found[name] for name in names}
-
-
-def run(command, folder, log, source):
-    done = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / log).write_text(done.stdout)
-    trouble = TROUBLE.search(done.stdout)
-    if done.returncode or trouble:
-        fail(f"{source} failed ({trouble[0].strip() if trouble else f'exit code {done.returncode}'}); see {folder / log}")
-    return done.stdout
 
 
 def defparams(values, path):
@@ -96,10 +69,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     top = f".include {ROOT}/spice/gurbq_top.spice"
 
-    def ngspice(name, title, includes):
-        deck = folder / f"{name}.sp"
-        deck.write_text("\n".join([title, *includes, ".end", ""]))
-        return run(["ngspice", "-b", deck.name], folder, f"{name}.log", f"ngspice deck {deck}")
+    def deck(name, title, includes):
+        return ngspice(folder, name, title, includes)
 
     def icarus(name, bench, parameters, options):
         (folder / f"{name}_parameters.sv").write_text(parameters)
@@ -110,7 +81,7 @@ def main():
     # INTERNAL CODE AND CUTOFF ON TRANSISTORS
     # The trim search prints the pin code and the internal code of the bias that it selects; the
     # model steps per internal code, so the internal code is the one read.
-    text = ngspice("cutoff", "gurbq cutoff on transistors", [header, netlist, top, f".include {ROOT}/bench/model_ac.inc"])
+    text = deck("cutoff", "gurbq cutoff on transistors", [header, netlist, top, f".include {ROOT}/bench/model_ac.inc"])
     found = figures(text, ["internal_code", "response_3db_hz"], "the cutoff deck")
     code, transistor_hz = int(found["internal_code"]), found["response_3db_hz"]
     if code != found["internal_code"] or not 0 <= code <= TOP_CODE:
@@ -123,7 +94,7 @@ def main():
     (folder / "gurbq_top_probe.spice").write_text(probe((ROOT / "spice/gurbq_top.spice").read_text()))
 
     def otas(internal, names, log):
-        text = ngspice(log, f"gurbq OTAs in place at internal code {internal}", [
+        text = deck(log, f"gurbq OTAs in place at internal code {internal}", [
             header, netlist, f".include {folder}/gurbq_top_probe.spice", f".include {ROOT}/bench/model_ota.inc",
             f".param code = {internal}"])
         return figures(text, names, f"the OTA deck at internal code {internal}")
@@ -148,22 +119,17 @@ def main():
         fail(f"the model's search gave code {model['model_search_code']}")
 
     # TRANSISTOR CUTOFF ON THE SEARCHED CODE
-    text = ngspice("searched", f"gurbq cutoff on transistors at internal code {searched}", [
+    text = deck("searched", f"gurbq cutoff on transistors at internal code {searched}", [
         header, netlist, top, f".include {ROOT}/bench/awake.inc",
         "VSIG vin_src 0 DC {vdda_run/2} AC 1", "RIN vin_src vin 1k", f".param code = {searched}",
-        ".control", "save vout", "ac dec 100 1e3 20e6", "let response_db = vdb(vout)",
-        f".include {ROOT}/bench/measure/cutoff.inc", "print response_3db_hz", ".endc"])
+        ".control", "save vout", "set response_node = vout",
+        f".include {ROOT}/bench/measure/sweep.inc", "print response_3db_hz", ".endc"])
     transistor_searched_hz = figures(text, ["response_3db_hz"], "the searched-code cutoff deck")["response_3db_hz"]
 
     # WAKE-UP ON TRANSISTORS
-    # signoff fills in $ROOT only in the decks that it writes, so the bench writes its own copy of
-    # the sequencer with the path in place.
-    cosim = ROOT / "build/seq/cosim/seq_cosim.so"
-    if not cosim.is_file():
-        fail(f"{cosim} is missing; make all builds it")
-    (folder / "seq_rtl.inc").write_text((ROOT / "bench/seq_rtl.inc").read_text().replace("$ROOT", str(ROOT)))
-    text = ngspice("wake", f"gurbq wake-up on transistors at trim pin code {pin}", [
-        header, netlist, top, f".include {folder}/seq_rtl.inc", f".include {ROOT}/bench/sequenced.inc",
+    rtl = sequencer_rtl(folder)
+    text = deck("wake", f"gurbq wake-up on transistors at trim pin code {pin}", [
+        header, netlist, top, f".include {rtl}", f".include {ROOT}/bench/sequenced.inc",
         f".include {ROOT}/bench/model_wake.inc", f".param trim = {pin}"])
     # An output that never settles reads 1 s (bench/measure/settle.inc), so the agreement row then
     # misses by about -100% rather than losing its figure.

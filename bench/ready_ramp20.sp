@@ -3,11 +3,11 @@ gurbq output while READY is high, VDDA ramped from 0 V in 20 us with EN high
 .include bench/ready_events.inc
 
 .control
-set search_node = search_vout
+set search_node = vout
 .include bench/trim_search.inc
 
 save vout vdda vccd ready
-tran 5n 23u 0 5n
+tran 5n 23u 0 20n
 linearize vout vdda vccd ready
 let hold_dip = 0
 .include bench/measure/hold.inc

@@ -54,10 +54,8 @@ print search_agreement
 * CUTOFF ON THE SEARCHED CODE
 alterparam code = $found_code
 reset
-ac dec 100 1e3 20e6
-let response_3db_hz = 0
-let response_db = vdb(vout)
-.include bench/measure/cutoff.inc
+set response_node = vout
+.include bench/measure/sweep.inc
 let searched_f3db_mhz = response_3db_hz / 1e6
 print searched_f3db_mhz
 .endc

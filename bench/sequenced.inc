@@ -1,7 +1,8 @@
 .include bench/supplies.inc
 
 * CLOCK AND RESET
-VCLK clk_src 0 PULSE(0 {vccd_run} 25n 2n 2n 48n 100n)
+.param clk_period = 100n
+VCLK clk_src 0 PULSE(0 {vccd_run} 25n 2n 2n {clk_period/2 - 2n} {clk_period})
 RCLK clk_src clk 200
 VRST rst_src 0 PWL(0 0 100n 0 105n {vccd_run})
 RRST rst_src rst_n 1k
@@ -10,6 +11,10 @@ RRST rst_src rst_n 1k
 VTRIM0 trim0 0 {vccd_run*(trim - 2*floor(trim/2))}
 VTRIM1 trim1 0 {vccd_run*(floor(trim/2) - 2*floor(trim/4))}
 VTRIM2 trim2 0 {vccd_run*floor(trim/4)}
+
+* ENABLE AT REST
+* The bench's EN starts at en_rest, which holds the macro awake for a trim search on the macro itself.
+.param en_rest = {searching > 0.5 ? vccd_run : 0}
 
 * CAL AND AUTO
 * CAL rises at cal_time, which lies beyond every run unless the bench sets it.

@@ -2,36 +2,41 @@ gurbq bias start-up from power-down, and READY on a rising supply
 .include bench/seq_rtl.inc
 .include spice/gurbq_core.spice
 .include spice/gurbq_top.spice
-.include bench/search_copy.inc
-
 * SUPPLIES
-* ramp = 1 raises VDDA from 0 V with EN already high, awake = 1 holds EN high from the start.
+* ramp = 1 raises VDDA from 0 V with EN already high, awake = 1 holds EN high from the start, and
+* searching = 1 holds both supplies at 1.8 V, EN high and the sequencer's outputs from sources for
+* the trim search on the macro itself.
 .param ramp = 0
 .param awake = 0
 .param searching = 0
 .param trim = 4
 .param code = {2*trim + 2}
-VDDA vdda 0 PWL(0 {ramp > 0.5 ? 0 : vdd} 1u {ramp > 0.5 ? 0 : vdd} 21u {vdd})
-VCCD vccd 0 {vccd}
+.param vdd_corner = {vdd}
+.param vccd_corner = {vccd}
+.param vdda_run = {searching > 0.5 ? 1.8 : vdd_corner}
+.param vccd_run = {searching > 0.5 ? 1.8 : vccd_corner}
+.param vdda_start = {ramp > 0.5 && searching < 0.5 ? 0 : vdda_run}
+VDDA vdda 0 PWL(0 {vdda_start} 1u {vdda_start} 21u {vdda_run})
+VCCD vccd 0 {vccd_run}
 VBIAS_SENSE vdda vdda_bias 0
 
 * REFERENCE BUFFER
-VCMSRC vcm_src 0 {vdd/2}
+VCMSRC vcm_src 0 {vdda_run/2}
 RCM vcm_src vcm 2k
 
 * CLOCK, RESET AND ENABLE
-VCLK clk_src 0 PULSE(0 {vccd} 25n 2n 2n 48n 100n)
+.param en_rest = {ramp + awake + searching > 0.5 ? vccd_run : 0}
+VCLK clk_src 0 PULSE(0 {vccd_run} 25n 2n 2n 48n 100n)
 RCLK clk_src clk 200
-VRST rst_src 0 PWL(0 0 100n 0 105n {vccd})
+VRST rst_src 0 PWL(0 0 100n 0 105n {vccd_run})
 RRST rst_src rst_n 1k
-VEN en_src 0 PWL(0 {ramp + awake > 0.5 ? vccd : 0} 1u {ramp + awake > 0.5 ? vccd : 0} 1.005u {vccd})
+VEN en_src 0 PWL(0 {en_rest} 1u {en_rest} 1.005u {vccd_run})
 REN en_src en 1k
-VTRIM0 trim0 0 {vccd*(trim - 2*floor(trim/2))}
-VTRIM1 trim1 0 {vccd*(floor(trim/2) - 2*floor(trim/4))}
-VTRIM2 trim2 0 {vccd*floor(trim/4)}
+VTRIM0 trim0 0 {vccd_run*(trim - 2*floor(trim/2))}
+VTRIM1 trim1 0 {vccd_run*(floor(trim/2) - 2*floor(trim/4))}
+VTRIM2 trim2 0 {vccd_run*floor(trim/4)}
 RCAL cal 0 1k
 RAUTO auto 0 1k
-RCMP cmp 0 1k
 
 * MACRO FROM ITS BLOCKS
 * The bias has a supply of its own here, so that its current, outputs included, can be read.
@@ -40,33 +45,28 @@ XDRV vdda vccd 0 en run code0 code1 code2 code3 code4 bias_ok_a bias_ok pd pd_b 
 XBIAS vdda_bias 0 ib1 ib2 pd pd_b
 + th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 bias_ok_raw gurbq_bias
 XGOOD vdda 0 vcm pd_b bias_ok_raw bias_ok_a gurbq_good
-XCORE vdda 0 vin vout vx ib1 ib2 pd pd_b gurbq_core
+XCORE vdda 0 filt_in vout vx ib1 ib2 pd pd_b gurbq_core
 XCLAMP vx vout vcm clamp clamp_b vdda 0 gurbq_clamp
+XSEARCH vdda 0 vccd vin vout filt_in search az1 az2 step cmp gurbq_search
+Cw_filt_in filt_in 0 10f
 XADC vout 0 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 XSEQ clk rst_n en bias_ok trim0 trim1 trim2 cal auto cmp run ready code0 code1 code2 code3 code4
 + search az1 az2 step vccd 0 gurbq_seq_rtl
 
-* CODE BUS IN THE OPERATING POINT
+* SEQUENCER OUTPUTS IN THE OPERATING POINT
 * The cosimulated sequencer drives its outputs only once the transient runs, so the operating point
-* with EN high gets the code from these sources, which are open otherwise.
-.param code_hold = {awake > 0.5 ? 1 : 1e12}
-VCODE0_OP code0_op 0 {vccd*(code - 2*floor(code/2))}
-VCODE1_OP code1_op 0 {vccd*(floor(code/2) - 2*floor(code/4))}
-VCODE2_OP code2_op 0 {vccd*(floor(code/4) - 2*floor(code/8))}
-VCODE3_OP code3_op 0 {vccd*(floor(code/8) - 2*floor(code/16))}
-VCODE4_OP code4_op 0 {vccd*floor(code/16)}
-RCODE0_OP code0_op code0 {code_hold}
-RCODE1_OP code1_op code1 {code_hold}
-RCODE2_OP code2_op code2 {code_hold}
-RCODE3_OP code3_op code3 {code_hold}
-RCODE4_OP code4_op code4 {code_hold}
+* with EN high and the trim search take them from sources, which are open otherwise. This hold
+* comes after the file's own, so that it replaces it.
+.include bench/code_bus.inc
+.include bench/search_hold.inc
+.param hold = {awake + searching > 0.5 ? 1 : 0}
 
 * INPUT AT VCM
-VSIG vin_src 0 {vdd/2}
+VSIG vin_src 0 DC {vdda_run/2} AC 1
 RIN vin_src vin 1k
 
 .control
-set search_node = search_vout
+set search_node = vout
 .include bench/trim_search.inc
 
 save vbias_sense#branch vdda vccd en ready
@@ -100,7 +100,7 @@ alterparam awake = 0
 * SUPPLY RAMP WITH EN HIGH
 alterparam ramp = 1
 reset
-tran 5n 40u 0 5n
+tran 5n 40u 0 20n
 linearize vbias_sense#branch vdda vccd ready
 let half_vccd = v(vccd)[0] / 2
 meas tran ready_time when v(ready)=$&half_vccd rise=1

@@ -69,7 +69,7 @@ let i_drv_split_na = 0
 
 * VDDA LOST WHILE AWAKE
 save bias_ok vccd
-tran 2n 5u 0 2n
+tran 2n 5u 0 10n
 meas tran bias_ok_awake find v(bias_ok) at=1.9u
 meas tran bias_ok_lost find v(bias_ok) at=5u
 if bias_ok_awake lt 0.9 * v(vccd)[0]
@@ -83,7 +83,7 @@ destroy all
 alterparam event = 2
 reset
 save bias_ok vccd
-tran 2n 5u 0 2n
+tran 2n 5u 0 10n
 meas tran bias_ok_absent find v(bias_ok) at=5u
 meas tran vccd_up find v(vccd) at=5u
 if vccd_up lt 1.5
@@ -97,7 +97,7 @@ destroy all
 alterparam event = 3
 reset
 save vdda#branch xtop.pd xtop.clamp
-tran 2n 6u 0 2n
+tran 2n 6u 0 10n
 meas tran vdda_awake avg vdda#branch from=1.5u to=1.9u
 meas tran vdda_lost avg vdda#branch from=5u to=6u
 meas tran clamp_awake find v(xtop.clamp) at=1.9u
@@ -121,7 +121,7 @@ destroy all
 alterparam event = 4
 reset
 save vdda#branch vdda
-tran 2n 6u 0 2n
+tran 2n 6u 0 10n
 meas tran vdda_absent avg vdda#branch from=5u to=6u
 meas tran vdda_level find v(vdda) at=6u
 if vdda_level lt 1.5
@@ -141,7 +141,7 @@ while split_index < 2
   alterparam split = $&split_value
   reset
   save vdda_split#branch vccd_split#branch split_pd split_bias_ok split_th9 split_th10
-  tran 2n 3u 0 2n
+  tran 2n 3u 0 10n
   meas tran split_vdda avg vdda_split#branch from=2u to=3u
   meas tran split_vccd avg vccd_split#branch from=2u to=3u
   meas tran split_pd_level find v(split_pd) at=3u

@@ -2,13 +2,13 @@
 * The deck sets vcm_run before this file. VIN sits 200 mV above VCM.
 XSEQ clk rst_n en bias_ok trim0 trim1 trim2 cal auto cmp run ready code0 code1 code2 code3 code4
 + search az1 az2 step vccd 0 gurbq_seq_rtl
-VSIG vin_src 0 {vcm_run + 0.2}
+VSIG vin_src 0 DC {vcm_run + (searching > 0.5 ? 0 : 0.2)} AC 1
 RIN vin_src vin 1k
-VEN en_src 0 PWL(0 0 1u 0 1.005u {vccd_run})
+VEN en_src 0 PWL(0 {en_rest} 1u {en_rest} 1.005u {vccd_run})
 REN en_src en 1k
 
 .control
-set search_node = search_vout
+set search_node = vout
 .include bench/trim_search.inc
 
 save vout vcm vccd ready en

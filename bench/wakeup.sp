@@ -3,20 +3,20 @@ gurbq wake-up from sleep to within 2 mV of the final output
 .include spice/gurbq_top.spice
 .include bench/seq_rtl.inc
 .include bench/sequenced.inc
+.include bench/search_hold.inc
 XSEQ clk rst_n en bias_ok trim0 trim1 trim2 cal auto cmp run ready code0 code1 code2 code3 code4
 + search az1 az2 step vccd 0 gurbq_seq_rtl
-.include bench/search_copy.inc
 
 * ENABLE
-VEN en_src 0 PWL(0 0 1u 0 1.005u {vccd_run})
+VEN en_src 0 PWL(0 {en_rest} 1u {en_rest} 1.005u {vccd_run})
 REN en_src en 1k
 
 * INPUT 200 MV ABOVE VCM
-VSIG vin_src 0 {vdda_run/2 + 0.2}
+VSIG vin_src 0 DC {vdda_run/2 + (searching > 0.5 ? 0 : 0.2)} AC 1
 RIN vin_src vin 1k
 
 .control
-set search_node = search_vout
+set search_node = vout
 .include bench/trim_search.inc
 
 * WAKE-UP

@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
+import commands  # noqa: E402
 import model  # noqa: E402
 
 # Ideal Butterworth at 1 MHz: gm1 = gm2 = g and C2 = C1/2 give Q = 0.707 and a cutoff of sqrt(2) g / C1.
@@ -44,7 +45,7 @@ def model_run(parameters, extra=""):
         if build.returncode:
             return None
         done = subprocess.run(["vvp", "-n", "model.vvp"], cwd=folder, capture_output=True, text=True, timeout=600)
-        found = model.FIGURE.findall(done.stdout)
+        found = commands.FIGURE.findall(done.stdout)
         names = [name for name, _ in found]
         return {name: float(value) for name, value in found if names.count(name) == 1}
 
@@ -61,7 +62,7 @@ def wakeup_run(parameters, trim_code):
             return None, None, True
         done = subprocess.run(["vvp", "-n", "wakeup.vvp"], cwd=folder, capture_output=True, text=True, timeout=600)
         rows = [line.strip("| ").split(" | ") for line in done.stdout.splitlines() if line.startswith("|")]
-        figures = {name: float(value) for name, value in model.FIGURE.findall(done.stdout)}
+        figures = {name: float(value) for name, value in commands.FIGURE.findall(done.stdout)}
         return {int(row[0]): float(row[2]) for row in rows}, figures, done.returncode != 0 or "FATAL" in done.stdout
 
 

@@ -7,9 +7,11 @@ from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
 from decks import PROCESSES, SPICEINIT, inline, model_header, ngspice  # noqa: E402
 import crossed_corners  # noqa: E402
 import search_histogram  # noqa: E402
+import supply  # noqa: E402
 CASES = os.path.join(ROOT, "tests", "cases")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)")
 EXPECT = re.compile(r"^\*\s*expect\s+(\S+)\s+(\S+)(?:\s+(\S+))?")
@@ -137,6 +139,29 @@ def histogram_cases():
     return [(name, good, "unexpected result") for name, good in checks]
 
 
+def supply_cases():
+    macro = {"i_sleep_macro_ua": 0.021, "i_active_macro_ua": 35.9, "i_active_vccd_macro_ua": 0.004}
+    cells = {"i_sleep_cells_ua": 0.49, "i_active_cells_ua": 2.6}
+    found = supply.totals(macro, cells)
+    wanted = {"i_sleep_ua": 0.511, "i_active_ua": 38.5, "i_active_vccd_ua": 2.604}
+
+    def refuses(text, names):
+        try:
+            supply.figures(text, names, "a case")
+        except SystemExit:
+            return True
+        return False
+
+    checks = [
+        ("supply adds each cell current to its own macro current",
+         set(found) == set(wanted) and all(abs(found[name] - wanted[name]) < 1e-9 for name in wanted)),
+        ("supply refuses a deck without its sleep current",
+         refuses("i_active_cells_ua = 2.6\n", supply.CELLS)),
+        ("supply refuses a garbled current", refuses("i_sleep_cells_ua = nan\ni_active_cells_ua = 2.6\n", supply.CELLS)),
+    ]
+    return [(name, good, "unexpected result") for name, good in checks]
+
+
 def main():
     if shutil.which("ngspice") is None:
         print("ngspice is not installed")
@@ -153,6 +178,7 @@ def main():
     # CROSSED-CORNER SWEEP
     results += sweep_cases()
     results += histogram_cases()
+    results += supply_cases()
 
     # DEVICE MODELS
     # A geometry known to lack a model must be caught, or the device check itself is broken.

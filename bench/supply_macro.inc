@@ -1,22 +1,20 @@
-gurbq supply current asleep and awake, VDDA and VCCD together
-.include spice/gurbq_core.spice
-.include spice/gurbq_top.spice
-.include build/seq/gurbq_seq.spice
+* MACRO WITH ITS SEQUENCER AS RTL
+* The sequencer's outputs come from ideal bridges, so VCCD carries the macro's own current alone.
 .include bench/sequenced.inc
+.include bench/search_hold.inc
 XSEQ clk rst_n en bias_ok trim0 trim1 trim2 cal auto cmp run ready code0 code1 code2 code3 code4
-+ search az1 az2 step vccd 0 gurbq_seq
-.include bench/search_copy.inc
++ search az1 az2 step vccd 0 gurbq_seq_rtl
 
 * ENABLE AFTER A SLEEP
-VEN en_src 0 PWL(0 0 2u 0 2.005u {vccd_run})
+VEN en_src 0 PWL(0 {en_rest} 2u {en_rest} 2.005u {vccd_run})
 REN en_src en 1k
 
 * INPUT AT VCM
-VSIG vin_src 0 {vdda_run/2}
+VSIG vin_src 0 DC {vdda_run/2} AC 1
 RIN vin_src vin 1k
 
 .control
-set search_node = search_vout
+set search_node = vout
 .include bench/trim_search.inc
 
 save vdda#branch vccd#branch vccd ready
@@ -31,9 +29,8 @@ let active_start = ready_time + 1e-6
 let active_stop = active_start + 2e-6
 meas tran active_vdda avg vdda#branch from=$&active_start to=$&active_stop
 meas tran active_vccd avg vccd#branch from=$&active_start to=$&active_stop
-let i_sleep_ua = -1e6 * (sleep_vdda + sleep_vccd)
-let i_active_ua = -1e6 * (active_vdda + active_vccd)
-let i_active_vccd_ua = -1e6 * active_vccd
-print i_sleep_ua i_active_ua i_active_vccd_ua
+let i_sleep_macro_ua = -1e6 * (sleep_vdda + sleep_vccd)
+let i_active_macro_ua = -1e6 * (active_vdda + active_vccd)
+let i_active_vccd_macro_ua = -1e6 * active_vccd
+print i_sleep_macro_ua i_active_macro_ua i_active_vccd_macro_ua
 .endc
-.end

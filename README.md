@@ -35,9 +35,9 @@ areas and estimated wire loads. The corners are
 tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −40 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res
 and cap low). signoff/core.toml passes on the drawn core (DRC clean, LVS matched, peaking 0.015 dB
 at tt) and signoff/bias.toml on the drawn bias (DRC clean, LVS matched, start-up 0.70 µs at tt,
-0.80 µs at ss_cold and 0.58 µs at ff_hot at code 10, 68.8 by 115.6 µm). The sequencer is its
-standard-cell netlist in the supply bench and its RTL through d_cosim in every other sequenced
-bench.
+0.80 µs at ss_cold and 0.58 µs at ff_hot at code 10, 68.8 by 115.6 µm). The sequencer runs as its
+RTL through d_cosim in every sequenced bench, and as its standard-cell netlist alone in a deck of
+the supply bench that adds its VCCD current.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -105,9 +105,9 @@ bash .ci/run       # builds everything, runs the tests and the whole sign-off, p
 ```
 
 `make test` runs the tests alone: known-answer cases for the measurement fragments in bench/measure/,
-bench/trim_search.inc and bench/search_steps.inc, for the sweep's and the histogram's reading of
-their runs, and a check that every MOSFET geometry in spice/ has a valid model at −40 and 125 C in
-every process corner. flow/test_read_reports.py
+bench/trim_search.inc, bench/search_steps.inc and bench/code_bus.inc, for the sweep's and the
+histogram's reading of their runs and the supply bench's sums, and a check that every MOSFET
+geometry in spice/ has a valid model at −40 and 125 C in every process corner. flow/test_read_reports.py
 holds the flow's report reader to typed-in reports, and tests/model_cases.py holds the model
 bench's cutoff search, the model's own trim search and its figure readers to an ideal Butterworth
 of known cutoff.
@@ -119,15 +119,19 @@ make crossed           # the cutoff over crossed transistor and res/cap corners 
 make crossed-searched  # the same corners on the codes that the on-chip search keeps (doc/notes/trim_range.md)
 make search-fraction   # the search's step fraction against each code's cutoff (doc/notes/search_threshold.md)
 make search-window     # 30 mismatched dies searched at 27 C and read over supply and temperature (doc/notes/search_window.md)
+make search-clock      # the search against CLK at 9.8 and 10.2 MHz (doc/notes/search_clock.md)
 make crossings         # each block's bench at fourteen crossed corners (doc/notes/crossings.md)
 make plots             # doc/gurbq_core.png, doc/gurbq_bias.png and the datasheet's curves
 make model-wakeup      # the model's wake-up over every trim code (doc/notes/model_records.md)
 ```
 
-The sequencer runs as its standard-cell netlist in the supply bench, so that the VCCD current
-includes the cells' own. Every other sequenced bench runs its RTL through ngspice's d_cosim with
-Verilator (bench/seq_rtl.inc), which needs Verilator and a C++ compiler, because the netlist with
-the trim search took about two thirds of a wake-up transient (doc/notes/search_sequencer_size.md).
+Every sequenced bench runs the sequencer's RTL through ngspice's d_cosim with Verilator
+(bench/seq_rtl.inc), which needs Verilator and a C++ compiler, because the netlist with the trim
+search took about two thirds of a wake-up transient (doc/notes/search_sequencer_size.md). The supply
+bench (bench/supply.py) adds the sequencer's own VCCD current from a short deck of its standard-cell
+netlist alone, run through the same states, asleep and awake after READY. Each bench that needs
+the corner's trim code searches on its own macro, with the sequencer's outputs held from sources
+during the search, except where the bench's die carries mismatch (doc/notes/signoff_time.md).
 
 ## Pins
 
