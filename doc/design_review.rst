@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by reading and hand calculation against the requirements and the
 kit's models. A second reading of the plan added cases S1 to S4, and a reading of the netlists of
 the first design added N1 to N4. A reading of the plan for the work beyond the specification added
-B1 to B5, building the trim ladder found F1 to F3, and building the search found F4 and F5. Each line gives the failing case, its
+B1 to B5, building the trim ladder found F1 to F3, and building the search found F4 and F5. Measuring the
+search's landing on a clean clone and at two crossings, and reading the amended plan, added C1 to C9. Each line gives the failing case, its
 severity, the fix taken into the design, and the run that covers it. No limit was eased.
 
 .. list-table::
@@ -227,3 +228,78 @@ severity, the fix taken into the design, and the run that covers it. No limit wa
      - medium
      - One flop samples CMP, and the trial registers follow a clock later.
      - logic bench (trial timing, one clock of decision per trial)
+   * - C1
+     - The search's step fraction against the cutoff moves with the process (the OTAs' excess
+       delay, the 3 ns step path, the 27 fF sampling load), so one divider tap puts the boundary
+       between codes 0.5% above the ideal one at tt, 1.4% above at ff_hot and 1.0% below at ss.
+       ff_hot's nominal die keeps code 4 (1.053 MHz) where code 3 lies nearer 1.012 MHz.
+     - high
+     - Planned: remove the corner dependence of the lag (a later sample, a faster step path, a
+       smaller sampling load) until the boundary sits within ±1% of the ideal one at every corner
+       and crossing, then set the tap from the measured fractions. Not built yet.
+     - planned: ``make search-fraction`` at every corner and crossing, row search_boundary, the
+       30-sample searched_die at ss_cold and ff_hot outside CI
+   * - C2
+     - Searched at fs, 125 C and 1.62 V with res and cap high, the nominal die keeps code 18, the
+       top, and 30 mismatched dies keep codes 17 and 18, so a die more than about 2σ slow can't be
+       reached.
+     - high
+     - Planned: a slow end that reaches a 3σ-slow die at the slowest crossing, and the fast end
+       checked the same way, with the pins' codes and the five-bit bus kept. Not built yet.
+     - planned: row search_headroom, ``make crossed-searched`` at each crossing's own supply and
+       temperature with 30 samples at the slowest and fastest crossings
+   * - C3
+     - A third-order mode with Q = 1 set by gm1/gm2 = 2 raises OTA1 to about 1.74 IB, which leaves
+       it without headroom at 125 C and 1.62 V with VOUT 200 mV above a 0.9 V VCM.
+     - medium
+     - Planned: Q = 1 by the capacitor ratio, C1 and C2 switched at their bottom plates, with
+       IB1 = IB2 as in the second-order mode. Not built yet.
+     - planned: OTA and third-order wake-up benches at ff, sf and fs, 125 C, 1.62 V, row
+       third_order_wakeup
+   * - C4
+     - In a third-order mode OTA3's offset adds to OTA1's, so the 3σ sum lands near 19 to 21 mV
+       against the 20 mV of the offset row.
+     - medium
+     - Planned: OTA3 sized for an input-referred σ of at most 2.5 mV. Not built yet.
+     - planned: row third_order_offset on the CI seeds, and a larger run outside CI
+   * - C5
+     - An ORDER pin that acts at once would move VOUT out of its 2 mV band for about 1.5 µs with
+       READY still high.
+     - medium
+     - Planned: the sequencer takes ORDER only while the macro sleeps. Not built yet.
+     - planned: a logic bench case, and a tt deck that toggles ORDER while READY is high
+   * - C6
+     - The pending row on the active current named 47.6 µA at sf, 125 C, 1.62 V as the worst case,
+       while CI's own supply run printed 51.3 µA at ff_hot.
+     - medium
+     - The supply bench was run at every locked corner and at every crossing of
+       ``make crossings``, and the pending row and the datasheet give the largest current with its
+       run (doc/notes/crossings.md).
+     - supply bench at every corner and crossing
+   * - C7
+     - The sign-off took 28.9 minutes on 8 cores, 10,500 CPU-seconds in the spec stage, before the
+       third-order rows and the drawn remainder add about a third.
+     - medium
+     - The corner's trim search bisects, the transient benches search on their own macro in place
+       of a second one, the standard-cell sequencer runs alone in a short deck of the supply bench,
+       and the supply ramp, dip and loss benches take a longer largest step while the clock's edges
+       still set the step where the logic moves (doc/notes/signoff_time.md).
+     - the CPU time of each bench, recorded with its run in doc/notes/signoff_time.md
+   * - C8
+     - The model's own search keeps one code lower than the transistors at ss_cold and ff_hot, so a
+       chip simulation reads another CODE than the silicon.
+     - medium
+     - Planned: after C1, the lag that the search sees written into the model as an equation, with
+       its parameters from the block simulations at the same corner. Not built yet.
+     - planned: row model_search_code at every corner
+   * - C9
+     - With VCM = VDDA/2 at ss, −40 C, 1.62 V, an input 200 mV below VCM puts the tail in triode and
+       the cutoff at 1.236 MHz. With a fixed 0.9 V VCM at fs, 125 C, 1.62 V, an input 200 mV above
+       it puts the cutoff at 0.860 MHz and the passband gain 0.45 dB low. No row reads the input
+       away from VCM.
+     - high
+     - Planned: an input stage whose tail copies IB at a low input and whose loads leave the pair
+       its drain voltage at a high one, for ±200 mV around a fixed 0.9 V over 1.62 to 1.98 V and
+       −40 to 125 C. Not built yet.
+     - planned: rows cutoff_input_low, cutoff_input_high, gain_input_low and gain_input_high at
+       every corner, and both input ends in ``make crossings``

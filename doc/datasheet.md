@@ -62,6 +62,7 @@ fast.
 | VCCD | 1.62 | 1.8 | 1.98 | V |
 | Junction temperature | −40 | 27 | 125 | C |
 | CLK frequency | | 10 | | MHz |
+| CLK frequency during a search | 9.95 | 10 | 10.05 | MHz |
 | VCM | 0.45 VDDA | VDDA/2 | VDDA/1.8 | V |
 | VCM source resistance | | 2 | | kΩ |
 | VIN source resistance | | 1 | | kΩ |
@@ -197,8 +198,13 @@ gate current, and the divider and comparator are powered down.
 Trial codes above 18 are decided without a step, so a search takes five trials or fewer. After the
 last trial the sequencer writes the code and its valid bit, holds the clamps for two clocks and
 counts the same 24 clocks as after a wake before READY rises. With CLK at 10 MHz, CAL to READY
-takes at most 16.9 µs. The search's timing rests on CLK, so CLK must be the 10 MHz that the
-datasheet states while a search runs.
+takes at most 16.9 µs.
+
+The search's timing rests on CLK. The comparator is sampled three periods after the step, so the
+boundary between two codes moves in cutoff one for one with the CLK frequency. With CLK at 9.8 and
+10.2 MHz the tt die kept codes 10 (1.001 MHz) and 11 (1.050 MHz), against code 10 at 10 MHz
+(`make search-clock`, doc/notes/search_clock.md). CLK must therefore stay within ±0.5% of 10 MHz
+while a search runs, which keeps its share of the search's error within that of the step response.
 
 | Event during operation | Behaviour |
 |---|---|

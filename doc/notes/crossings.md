@@ -114,3 +114,46 @@ the top code meets 125 C. The specification states
 40 µA at typical only, where it is 38.0 µA, so this gates nothing, and it stays listed as
 active_current_hot_crossings. Against the first crossings above, the multiplier now carries twice
 the base current (about 3.5 µA at tt) and the second comparator adds about 0.5 µA.
+
+## Active current at every corner and crossing
+
+The supply bench was run on the tree of commit 0e39f11 at the three locked corners
+(`signoff sim signoff/gurbq.toml supply --corner ss_cold,tt,ff_hot`) and at the fourteen crossings
+(`signoff sim bench/crossings.toml supply --corner ...`), core and bias extracted, the other blocks
+as schematics. The macro runs with the sequencer's RTL, and the sequencer's own VCCD current comes
+from its standard-cell netlist alone in the same states. Currents are VDDA and VCCD together:
+
+| Corner | Process, supply, temperature, res and cap | Internal code | Active | Of which the cells | Sleep |
+|---|---|---|---|---|---|
+| tt | tt, 1.8 V, 27 C | 10 | 38.5 µA | 2.62 µA | 0.096 µA |
+| ss_cold | ss, 1.62 V, −40 C, high | 16 | 32.4 µA | 2.23 µA | 0.058 µA |
+| ff_hot | ff, 1.98 V, 125 C, low | 4 | 51.2 µA | 4.49 µA | 0.508 µA |
+| ss_cold_lowrc | ss, 1.62 V, −40 C, low | 2 | 28.7 µA | 2.23 µA | 0.059 µA |
+| ff_hot_highrc | ff, 1.62 V, 125 C, high | 16 | 46.1 µA | 2.88 µA | 0.261 µA |
+| sf_cold | sf, 1.98 V, −40 C, typical | 10 | 36.9 µA | 4.78 µA | 0.093 µA |
+| sf_hot | sf, 1.62 V, 125 C, typical | 10 | 45.4 µA | 2.48 µA | 0.119 µA |
+| fs_cold | fs, 1.98 V, −40 C, typical | 10 | 33.9 µA | 2.88 µA | 0.097 µA |
+| fs_hot | fs, 1.62 V, 125 C, typical | 10 | 45.4 µA | 2.73 µA | 0.210 µA |
+| sf_cold_lowrc | sf, 1.98 V, −40 C, low | 4 | 37.4 µA | 4.78 µA | 0.093 µA |
+| sf_cold_highrc | sf, 1.98 V, −40 C, high | 16 | 39.1 µA | 4.78 µA | 0.092 µA |
+| sf_hot_lowrc | sf, 1.62 V, 125 C, low | 4 | 47.0 µA | 2.48 µA | 0.118 µA |
+| sf_hot_highrc | sf, 1.62 V, 125 C, high | 16 | 47.8 µA | 2.48 µA | 0.118 µA |
+| fs_cold_lowrc | fs, 1.98 V, −40 C, low | 2 | 32.6 µA | 2.88 µA | 0.097 µA |
+| fs_cold_highrc | fs, 1.98 V, −40 C, high | 16 | 36.3 µA | 2.88 µA | 0.096 µA |
+| fs_hot_lowrc | fs, 1.62 V, 125 C, low | 2 | 44.1 µA | 2.73 µA | 0.210 µA |
+| fs_hot_highrc | fs, 1.62 V, 125 C, high | 16 | 48.0 µA | 2.73 µA | 0.209 µA |
+
+The largest active current is 51.2 µA at ff_hot, a locked corner, where fast devices at 125 C and
+1.98 V draw the most. Of the crossings, fs_hot_highrc is highest at 48.0 µA. The pending row named
+47.6 µA at sf_hot_highrc as the worst case, from the crossings alone on commit c4bd903, while CI's
+own supply run of 93199b7 printed 51.3 µA at ff_hot. The row is now active_current_corners and names
+ff_hot. The 40 µA of the specification holds at tt (38.5 µA), where it is stated.
+
+The same tree's tt and ff_hot figures against the supply bench of 93199b7, which ran the
+standard-cell sequencer inside the whole macro: active 38.540 against 38.539 µA at tt and 51.207
+against 51.293 µA at ff_hot, sleep 0.5078 against 0.5080 µA at ff_hot. The ff_hot active figure is
+0.17% lower, from the sequencer's VCCD current (4.49 against 4.58 µA), whose outputs now drive an
+estimated 20 fF each in place of the macro's inputs. The sleep current at tt reads 0.096 against
+0.090 µA. The cells' average over other sleep windows of the same deck ran from 0.087 to 0.094 µA at
+tt and from 0.488 to 0.492 µA at ff_hot (scratch runs outside the repository), so the tt figure
+carries a few percent from the window. The sleep row is judged at ff_hot.

@@ -53,8 +53,16 @@ Each attempt has its own record:
 1. doc/notes/cutoff_drift_legs.md: trim legs of the base's width, and of another width.
 2. doc/notes/cutoff_drift_reference.md: the multiplier's inversion level, by the pair width and
    the resistor.
-3. doc/notes/cutoff_supply_mirrors.md: the supply part, by a cascode on the multiplier mirror and by
+3. doc/notes/cutoff_supply.md: the supply part, by a cascode on the multiplier mirror and by
    longer OTA mirrors.
 
-The row stays open in signoff/pending. A reference whose temperature slope does not depend on the
-pair's inversion level, or OTA mirrors whose output and diode see the same voltage, is needed.
+## Out of reach
+
+The supply part is itself out of reach (doc/notes/cutoff_supply.md), and without it the ss_cold
+window would still span about 7% (10.0% less its 3.0% of supply), because the temperature
+flattening is centred near the code that tt takes and ss_cold sits six codes above it. The two
+attempts on the temperature part moved the flattest code from one corner to the other and never
+covered both. Holding 6.5% at every corner needs a reference whose temperature slope does not
+depend on the pair's inversion level, which is another bias. The row is marked out of reach in
+signoff/gurbq.toml with the three records, and its figure is still printed and listed in
+signoff/pending.
