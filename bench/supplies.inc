@@ -1,7 +1,7 @@
 .include bench/code_bus.inc
 
 * SUPPLIES
-* searching = 1 runs at 27 C and 1.8 V for the trim search, on the macro itself or on the search copy,
+* searching = 1 runs at 27 C and 1.8 V for the trim search on the macro itself,
 * and reading = 1 runs VDDA at vdd_reading for a drift window. trim is the pin code and code the
 * internal code that the sequencer makes of it.
 .param searching = 0

@@ -92,8 +92,8 @@ severity, the fix taken into the design, and the run that covers it. No limit wa
        start-up past 1 µs (doc/notes/cutoff_mismatch.md). The multiplier at twice the base
        current, which the nineteen-code ladder needed for its start-up, now meets the project row
        cutoff_mismatch with 0.2% to spare.
-     - cutoff_mismatch row of signoff/gurbq.toml (ac bench, 30 fixed seeds, code found on a nominal
-       search copy); scratch decks for the split by block
+     - cutoff_mismatch row of signoff/gurbq.toml (ac_mismatch bench, 30 fixed seeds, code found on
+       the die with the kit's mismatch switch off); scratch decks for the split by block
    * - S3
      - With the reference near strong inversion the cutoff does not follow 1/(RC), so the trim range
        may not cover crossed corners.

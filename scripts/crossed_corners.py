@@ -3,7 +3,7 @@
 
 Runs bench/ac.sp on the extracted core and the schematic of the other blocks, for every transistor corner (tt ss ff sf fs) with res and cap
 low, typical and high, at -40, 27 and 125 C and 1.62 and 1.98 V. Each run searches its own code on
-the nominal search copy at 27 C and 1.8 V. With --searched, bench/searched_window.sp runs once for
+its nominal die at 27 C and 1.8 V. With --searched, bench/searched_window.sp runs once for
 each corner pair instead: the on-chip search's decisions at 27 C and 1.8 V pick an internal code,
 and the deck reads that code's cutoff over the same temperatures and supplies. Prints one line for
 each corner pair and exits 1 if a cutoff lies outside the limits or if any run fails.

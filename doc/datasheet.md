@@ -99,8 +99,16 @@ corner's trim code.
 | Bias start-up | to within 5% of its final current | 0.51 | 0.68 | 0.84 | µs |
 | Phase margin | smaller of the two loops | 64.0 | 64.4 | 64.6 | ° |
 | Active current | VDDA and VCCD, tt | | 38.5 | | µA |
+| Active current | VDDA and VCCD, largest over the corners and crossings (ff_hot) | | | 51.2 | µA |
 | Sleep current | VDDA and VCCD, ff_hot | | | 0.51 | µA |
+| Supply rejection | VDDA to VOUT, input at VCM, 10 kHz | 65.6 | 72.3 | 82.2 | dB |
+| Supply rejection | 1 MHz | 39.0 | 40.2 | 41.7 | dB |
+| Supply rejection | least from 1 kHz to 20 MHz, near 1.4 to 1.5 MHz | 38.0 | 39.5 | 41.1 | dB |
 | Alias rejection | 4 MHz tone below 200 kHz tone, woken by the sequencer | 27.1 | 28.0 | 28.0 | dB |
+
+The supply rejection comes from the psrr bench, with VIN and VCM from references of their own and
+the ripple on VDDA alone (row psrr, at least 30 dB at every frequency up to 20 MHz). It is least
+just above the cutoff, so a converter's ripple near 1 MHz on VDDA reaches VOUT at least 39 dB down.
 
 The offset estimate moved from ±7.1 mV to about ±12 mV when the ladder added devices ahead of the
 OTAs in the netlist, because the 30 fixed seeds then fall on other draws (doc/notes/offset_sample_spread.md).
@@ -305,18 +313,20 @@ bias is good (row ready_after_supply).
 
 ## Supply current
 
-| Mode | tt | ff_hot | Unit |
-|---|---|---|---|
-| Sleep, VDDA and VCCD | 0.090 | 0.508 | µA |
-| Active, VDDA and VCCD | 38.5 | 51.3 | µA |
-| Active, VCCD alone | 2.6 | 4.6 | µA |
+| Mode | tt | ss_cold | ff_hot | Largest, corners and crossings | Unit |
+|---|---|---|---|---|---|
+| Sleep, VDDA and VCCD | 0.096 | 0.058 | 0.508 | 0.508 (ff_hot) | µA |
+| Active, VDDA and VCCD | 38.5 | 32.4 | 51.2 | 51.2 (ff_hot) | µA |
+| Active, the sequencer's VCCD | 2.6 | 2.2 | 4.5 | 4.8 (sf, 1.98 V, −40 C) | µA |
 
-Both modes are measured with CLK running, on the sequencer's standard-cell netlist, whose clock
-reaches the search's registers only while a search starts or runs. The specification's 40 µA holds
-at tt. The active
-current rises with the trim code and with temperature, and over the crossed corners of
-`make crossings` it reaches 47.6 µA at sf, 125 C, 1.62 V with res and cap high, on internal code 16
-(doc/notes/crossings.md).
+Both modes are measured with CLK running. The macro runs with the sequencer's RTL, and the
+sequencer's own VCCD current comes from its standard-cell netlist, run alone through the same
+states, whose clock reaches the search's registers only while a search starts or runs. The figures
+come from the supply bench on commit 0e39f11 at the three locked corners and at the fourteen
+crossings of `make crossings` (core and bias extracted, doc/notes/crossings.md). The
+specification's 40 µA holds at tt, where it is stated. The active current rises with temperature,
+supply and the trim code. It is largest at ff_hot, 51.2 µA, and the highest crossing is fs, 125 C,
+1.62 V with res and cap high, 48.0 µA on internal code 16.
 
 ## Bias layout
 

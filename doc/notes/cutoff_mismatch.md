@@ -8,8 +8,9 @@ cutoff of each die away from that corner's value, and the trim can't take it out
 - `signoff sim signoff/gurbq.toml ac --corner tt --samples 30` (schematic, 30 fixed seeds). With the
   search on the die itself, each sample took its own code (2 to 4) and the cutoff stayed within
   0.956 to 1.046 MHz (σ 2.9%), which is a per-die trim that the specification doesn't allow. The ac
-  bench now searches on bench/search_copy.inc, a nominal die of the same corner with the kit's
-  mismatch switch off inside it. Every sample then runs code 4, and the cutoff spreads from 0.965 to
+  bench then searched on a second macro, a nominal die of the same corner with the kit's mismatch
+  switch off inside it. The ac_mismatch bench now turns the switch off on its own die for the
+  search and back on for the cutoff, which gives the same codes. Every sample then runs code 4, and the cutoff spreads from 0.965 to
   1.152 MHz, mean 1.040 MHz, σ 4.1%; mean ± 3σ is 0.911 to 1.169 MHz, against 0.92 to 1.08 MHz.
 - The same with `--corner ss_cold`: code 6, σ 5.3%, mean ± 3σ 0.837 to 1.154 MHz.
 - `signoff run signoff/gurbq.toml` with the core drawn and extracted, the bias resistor moved and

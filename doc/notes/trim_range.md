@@ -13,7 +13,7 @@ Fix: the legs were retuned to cutoff steps of 1.10 (current steps near 1.15). Ei
 
 `make crossed` (scripts/crossed_corners.py) runs bench/ac.sp on the extracted core, with the other
 blocks as schematics, for tt, ss, ff, sf and fs with res and cap low, typical and high. Each pair
-finds its code at 27 C and 1.8 V on the nominal search copy, then reads the cutoff at −40, 27 and
+finds its code at 27 C and 1.8 V on its nominal die, then reads the cutoff at −40, 27 and
 125 C and 1.62 and 1.98 V. Its pairs with typical res and cap for tt, ss high and ff low repeat the
 locked corners of `signoff sim` to four digits. Result with the drawn core and the bias resistor
 of 116.15 µm, outside CI:
