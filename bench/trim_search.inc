@@ -5,12 +5,12 @@
 * supply at every process corner. A code chosen against 1 MHz lands at a window's low edge, where
 * a small shift at 27 C tips the search to the code below.
 * The cutoff is monotonic in the code, so the search bisects. Codes 3 and 4 come first and give the
-* direction, and the bracket of the target then closes in two more sweeps. Both ends of the final
-* bracket are measured, so the nearest code is the one that a sweep of all eight codes would give.
+* direction, and the bracket of the target then closes in at most two more sweeps. Both ends of the
+* final bracket are measured, so the nearest code is the one that a sweep of all eight codes would
+* give.
 let temp_corner = $temp
 let f_target = 1.012e6
 let code_hz = vector(8) * 0
-let ladder_rising = 1
 let probe_code = 3
 let probe_count = 0
 set response_node = $search_node

@@ -28,7 +28,8 @@ BIAS_OK, and so READY, low while VDDA is below 1.75 VCM or falling fast.
 ## Results
 
 Every figure below comes from `signoff run signoff/gurbq.toml` in .ci/run on a clean clone of commit
-7a728aa, at the corner named. gurbq_core (both OTAs and the capacitor array) and gurbq_bias are drawn
+db43d17, at the corner named, except the active current elsewhere, which comes from the supply bench
+at every corner and crossing on commit 0e39f11 (doc/notes/crossings.md). gurbq_core (both OTAs and the capacitor array) and gurbq_bias are drawn
 and simulated from their extracted layouts, with wiring capacitance. The clamps, drivers,
 supply-good comparator and the search's select, divider and comparator are schematics with junction
 areas and estimated wire loads. The corners are
@@ -51,6 +52,7 @@ the supply bench that adds its VCCD current.
 | wakeup | at most 5 µs | 1.76 µs | tt (1.86 ss_cold, 1.69 ff_hot) |
 | wakeup_fast (stretch) | at most 2 µs | 1.86 µs at worst | every corner |
 | active_current | at most 40 µA | 38.5 µA, VDDA and VCCD | tt |
+| active current elsewhere (pending, no limit) | | 51.2 µA at ff_hot, the largest over the locked corners and the crossings of `make crossings` | every corner and crossing |
 | sleep_current | at most 1 µA | 0.51 µA, VDDA and VCCD | ff_hot |
 | function_typical | at least 20 dB | 28.0 dB | tt |
 | function_corners | at least 20 dB | 27.2 dB, 27.1 dB | ss_cold, ff_hot |
@@ -59,10 +61,11 @@ the supply bench that adds its VCCD current.
 | startup_current (project) | 0.8 to 1.2 | 1.000 | every corner |
 | ready_after_supply (project) | READY after VDDA at 98% and the bias good | 0.83 µs after | tt (1.03 ss_cold, 0.73 ff_hot) |
 | ready_hold_ramp20, _ramp100, _dip (project) | VOUT within 2 mV while READY is high | at most 0.018, 0.77 and 1.24 mV (ff_hot) | every corner |
-| supply-loss rows (project) | BIAS_OK low without VDDA, asleep without VCCD | BIAS_OK below 2.4 µV, VDDA current at most 0.020 µA without VCCD, drivers 2.7 nA at split supplies | every corner |
+| supply-loss rows (project) | BIAS_OK low without VDDA, asleep without VCCD | BIAS_OK within 2.5 µV of 0 V, VDDA current at most 0.022 µA without VCCD, drivers 2.7 nA at split supplies | every corner |
+| psrr (project) | at least 30 dB from 1 kHz to 20 MHz | 39.5 dB at least, 40.2 dB at 1 MHz, 72.3 dB at 10 kHz | tt (41.1 ss_cold, 38.0 ff_hot at least) |
 | cutoff_mismatch (project) | mean ± 3σ within 0.92 to 1.08 MHz | 0.922 to 1.078 MHz (30 samples, code 10 of the nominal die) | tt |
-| cutoff_drift_span (project) | at most 6.5% | 4.8% (tt), 10.0% (ss_cold), 7.8% (ff_hot) | not met at ss_cold and ff_hot |
-| cutoff_supply (project) | within ±0.5% | 2.8% (tt), 3.0% (ss_cold), 2.8% (ff_hot) | not met |
+| cutoff_drift_span (project) | at most 6.5% | 4.8% (tt), 10.0% (ss_cold), 7.8% (ff_hot) | not met at ss_cold and ff_hot, out of reach |
+| cutoff_supply (project) | within ±0.5% | 2.8% (tt), 3.0% (ss_cold), 2.8% (ff_hot) | not met, out of reach |
 | trim_step (project) | 3.5 to 6.5% between neighbouring codes | 4.2 to 5.6% over all nineteen codes | every corner |
 | cutoff_trimmed_die (project) | every sample within 0.92 to 1.08 MHz | 0.915 to 1.067 MHz (30 samples, each on its own pin code, worst sample 24 on pin code 4) | tt, not met |
 | vcm_range_low, _high, vcm_ready_low, _high (project) | valid within 5 µs of EN, READY after VOUT settles | 3.13 µs at worst, READY at least 1.25 µs after VOUT settles, with VCM at 0.45 VDDA and at VDDA/1.8 | every corner |

@@ -80,7 +80,9 @@ promise through slow supply events only with VCM from a reference that does not 
 
 ## Electrical characteristics
 
-The figures come from `signoff run signoff/gurbq.toml` in CI on a clean clone of commit 7a728aa. The
+The figures come from `signoff run signoff/gurbq.toml` in CI on a clean clone of commit db43d17,
+which gave every figure of the earlier run of 7a728aa to the digits shown, and added the supply
+rejection. The
 core and the bias are simulated from their extracted layouts, and the clamps, drivers,
 supply-good comparator and search block from their schematics. Typ is the tt corner (1.8 V, 27 C). Min and max are
 taken over tt, ss_cold (ss, 1.62 V, −40 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and
