@@ -2,6 +2,7 @@ gurbq bias start-up from power-down, and READY on a rising supply
 .include bench/seq_rtl.inc
 .include spice/gurbq_core.spice
 .include spice/gurbq_top.spice
+
 * SUPPLIES
 * ramp = 1 raises VDDA from 0 V with EN already high, awake = 1 holds EN high from the start, and
 * searching = 1 holds both supplies at 1.8 V, EN high and the sequencer's outputs from sources for
@@ -39,7 +40,8 @@ RCAL cal 0 1k
 RAUTO auto 0 1k
 
 * MACRO FROM ITS BLOCKS
-* The bias has a supply of its own here, so that its current, outputs included, can be read.
+* The bias has a supply of its own here, so that its current, outputs included, can be read. The
+* search block sits in OTA1's input path as in gurbq_top, so that the trim search sees the same filter.
 XDRV vdda vccd 0 en run code0 code1 code2 code3 code4 bias_ok_a bias_ok pd pd_b clamp clamp_b
 + th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 gurbq_drv
 XBIAS vdda_bias 0 ib1 ib2 pd pd_b
