@@ -110,7 +110,7 @@ CROSSINGS := ss_cold_lowrc ff_hot_highrc sf_cold sf_hot fs_cold fs_hot \
 crossings: all
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
-	  signoff sim bench/crossings.toml bias clamp ota wakeup supply startup --corner $$corner --samples 0 -j 4 \
+	  signoff sim bench/crossings.toml bias clamp ota wakeup supply startup psrr --corner $$corner --samples 0 -j 4 \
 	    --out build/crossings/$$corner | tee build/crossings/$$corner.log; \
 	done
 

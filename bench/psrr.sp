@@ -5,7 +5,9 @@ gurbq supply rejection from VDDA to VOUT with the input at VCM
 
 * INPUT
 * VIN and VCM come from references of their own, so the ripple reaches VOUT through the macro alone.
-VSIG vin_src 0 DC {vdda_run/2} AC 1
+* input_offset moves VIN away from VCM outside the search.
+.param input_offset = 0
+VSIG vin_src 0 DC {vdda_run/2 + (searching > 0.5 ? 0 : input_offset)} AC 1
 RIN vin_src vin 1k
 
 .control

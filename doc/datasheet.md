@@ -111,6 +111,8 @@ corner's trim code.
 The supply rejection comes from the psrr bench, with VIN and VCM from references of their own and
 the ripple on VDDA alone (row psrr, at least 30 dB at every frequency up to 20 MHz). It is least
 just above the cutoff, so a converter's ripple near 1 MHz on VDDA reaches VOUT at least 39 dB down.
+At the fourteen crossings and with VIN 200 mV either side of VCM the least value is 37.8 dB
+(doc/notes/psrr.md, outside CI).
 
 The offset estimate moved from ±7.1 mV to about ±12 mV when the ladder added devices ahead of the
 OTAs in the netlist, because the 30 fixed seeds then fall on other draws (doc/notes/offset_sample_spread.md).
