@@ -9,15 +9,21 @@ for each deck that they write. The flow and logic commands run no ngspice and ar
 
 - Before: `signoff run signoff/gurbq.toml --only spec -j 8` on commit 93199b7, on the 8-core
   machine that runs CI. The spec stage took 2,040 s and its decks 15,482 CPU-seconds (14,941 without
-  the model bench's decks). CI's own run of the same commit, on an earlier machine, had recorded
-  1,410 s and 10,500 CPU-seconds by the second count.
+  the model bench's decks). An earlier clean-clone run of the same commit had recorded 1,410 s and
+  10,500 CPU-seconds by the second count.
 - After: `.ci/run` on a clean clone of commit db43d17 with an empty HOME, on the same machine: rc 0
   in 23.8 minutes, the spec stage 894 s, the faults 342 s, and 6,408 CPU-seconds over every deck,
   command benches included (6,078 without the model bench's decks, the count of the first run).
   The run of 546877e, before the mismatch row dropped its second macro, gave 6,775.
+- Three later clean-clone runs of `.ci/run` ran the same benches: b07454c 6,309 CPU-seconds (spec
+  stage 856 s), 32837f1 5,948 (809 s) and 1e0c444 6,877 (953 s). Only the psrr deck's default-zero
+  input offset changed among them.
 
-The sums move by about 10% from run to run with the order in which signoff starts the benches, so
-a bench's figure below is good to that.
+The sum moves by up to 8% from run to run with the order in which signoff starts the benches and
+the load that they share, and a single bench by up to half (ready_ramp100 417 to 620 s), so a
+bench's figure below is good to that. The four runs of the same benches average 6,386
+CPU-seconds, and one of the four lies above 6,500. The largest decks left are the search benches,
+whose step stays as it is, and the standard-cell sequencer's.
 
 | Bench | Before (93199b7) | After (db43d17) |
 |---|---|---|
