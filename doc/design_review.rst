@@ -303,3 +303,9 @@ severity, the fix taken into the design, and the run that covers it. No limit wa
        −40 to 125 C. Not built yet.
      - planned: rows cutoff_input_low, cutoff_input_high, gain_input_low and gain_input_high at
        every corner, and both input ends in ``make crossings``
+   * - C10
+     - From TRIM 0 at ss, −40 C, 1.62 V, the search's step to code 16 pulls BIAS_OK low and it
+       keeps code 2.
+     - medium
+     - Not fixed. The datasheet asks for pin code 4 where CAL is used.
+     - none in CI

@@ -42,10 +42,10 @@ the supply bench that adds its VCCD current.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| cutoff | 0.92 to 1.08 MHz | 0.962 to 1.010 MHz (internal code 10), 0.946 to 1.049 MHz (code 16), 0.966 to 1.046 MHz (code 4), over −40/27/125 C and 1.62/1.98 V | tt, ss_cold, ff_hot |
+| cutoff | 0.92 to 1.08 MHz | 0.962 to 1.010 MHz (internal code 10), 0.946 to 1.049 MHz (code 16), 0.966 to 1.046 MHz (code 4), over −40/27/125 C and 1.62/1.98 V, trim at 27 C | tt, ss_cold, ff_hot, VIN at VCM |
 | cutoff margin (project row cutoff_centring) | at least 1% inside the limits | 4.2% (tt), 2.6% (ss_cold), 3.4% (ff_hot) | every corner |
-| passband_gain | ±0.5 dB | −0.045 dB | tt (−0.045 ss_cold, −0.048 ff_hot) |
-| peaking | at most 1 dB | 0.020 dB | tt (0.014 ss_cold, 0.035 ff_hot) |
+| passband_gain | ±0.5 dB | −0.045 dB | tt (−0.045 ss_cold, −0.048 ff_hot), VIN at VCM |
+| peaking | at most 1 dB | 0.020 dB | tt (0.014 ss_cold, 0.035 ff_hot), VIN at VCM |
 | thd | at most −40 dBc | −74.2 dBc | tt (−74.8 ss_cold, −76.3 ff_hot) |
 | offset | ±20 mV at 3σ | mean ± 3σ −12.9 to 11.6 mV (30 samples) | tt |
 | noise (stretch) | below 300 µVrms | 143 µVrms, an estimate from .noise | tt (120 ss_cold, 176 ff_hot) |
@@ -59,7 +59,7 @@ the supply bench that adds its VCCD current.
 | stability | at least 45° | 64.4° | tt (64.6° ss_cold, 64.0° ff_hot) |
 | startup | at most 1 µs | 0.68 µs | tt (0.84 ss_cold, 0.51 ff_hot) |
 | startup_current (project) | 0.8 to 1.2 | 1.000 | every corner |
-| ready_after_supply (project) | READY after VDDA at 98% and the bias good | 0.83 µs after | tt (1.03 ss_cold, 0.73 ff_hot) |
+| ready_after_supply (project) | READY after VDDA at 98% and the bias good | 0.83 µs after | 20 µs ramp, tt (1.03 ss_cold, 0.73 ff_hot) |
 | ready_hold_ramp20, _ramp100, _dip (project) | VOUT within 2 mV while READY is high | at most 0.018, 0.77 and 1.24 mV (ff_hot) | every corner |
 | supply-loss rows (project) | BIAS_OK low without VDDA, asleep without VCCD | BIAS_OK within 2.5 µV of 0 V, VDDA current at most 0.022 µA without VCCD, drivers 2.7 nA at split supplies | every corner |
 | psrr (project) | at least 30 dB from 1 kHz to 20 MHz | 39.5 dB at least, 40.2 dB at 1 MHz, 72.3 dB at 10 kHz | tt (41.1 ss_cold, 38.0 ff_hot at least) |
@@ -148,7 +148,7 @@ during the search, except where the bench's die carries mismatch (doc/notes/sign
 | EN | input | wake request, asynchronous |
 | CLK | input | sequencer clock, 10 MHz |
 | RST_N | input | asynchronous reset of the sequencer |
-| TRIM[2:0] | input | bias trim code, static; pin code k selects internal code 2k + 2 |
+| TRIM[2:0] | input | bias trim code, static; pin code k selects internal code 2k + 2; hold pin code 4 where CAL is used |
 | CAL | input | a rising edge while awake runs the trim search |
 | AUTO | input | 1 uses the searched code, 0 the TRIM code, static |
 | READY | output | VOUT is valid and the bias is good |

@@ -48,7 +48,7 @@ fast.
 | EN | input | VCCD | wake request, asynchronous |
 | CLK | input | VCCD | sequencer clock |
 | RST_N | input | VCCD | asynchronous reset of the sequencer, active low |
-| TRIM[2:0] | input | VCCD | bias trim code, static |
+| TRIM[2:0] | input | VCCD | bias trim code, static; hold pin code 4 where CAL is used |
 | CAL | input | VCCD | a rising edge while awake runs the trim search |
 | AUTO | input | VCCD | 1 uses the searched code, 0 the TRIM code, static |
 | READY | output | VCCD | VOUT is valid and the bias is good |
@@ -71,12 +71,19 @@ fast.
 Over 1.62 to 1.98 V the VCM range is 0.73 to 0.90 V at the low supply and 0.89 to 1.10 V at the
 high one, so a fixed 0.9 V reference lies inside it at every supply. The OTAs hold VOUT at
 VCM + 200 mV down to VDDA = VCM + 0.57 V at ss and −40 C and VCM + 0.70 V at ff and 125 C, so a
-fixed 0.9 V keeps 130 mV and 21 mV of supply in hand at the two corners (doc/notes/vcm_range.md).
+fixed 0.9 V keeps 130 mV and 21 mV of supply in hand at the two corners for the wake-up
+(doc/notes/vcm_range.md). With VIN 200 mV above a fixed 0.9 V at 125 C and 1.62 V, the cutoff
+falls below 0.92 MHz.
 The supply-good comparator holds BIAS_OK low below VDDA = 1.75 VCM, 1.575 V for a fixed 0.9 V.
 A VCM taken from a divider of VDDA moves with the comparator's tap, so the level trip never fires.
 BIAS_OK then rests on the bias's own detector and on the fall detector, which catches fast dips
 only, and on a slow sag READY stays high while the OTAs run out of headroom. READY keeps its
 promise through slow supply events only with VCM from a reference that does not follow VDDA.
+
+The cutoff and gain rows hold with VIN at VCM. The cutoff moves with VIN's DC level, and at 1.62 V
+neither end of ±200 mV holds the cutoff row. With VIN 200 mV below VCM at ss and −40 C it is
+1.236 MHz (design review C9), and with VIN 200 mV above VCM at ss and 125 C it falls below
+0.92 MHz.
 
 ## Electrical characteristics
 
@@ -91,9 +98,9 @@ corner's trim code.
 
 | Parameter | Conditions | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
-| Cutoff (−3 dB) | every supply and temperature, trim at 27 C | 0.946 | 0.997 | 1.049 | MHz |
-| Passband gain | 10 kHz | −0.048 | −0.045 | −0.045 | dB |
-| Peaking | above the 10 kHz gain | 0.014 | 0.020 | 0.035 | dB |
+| Cutoff (−3 dB) | every supply and temperature, trim at 27 C, VIN at VCM | 0.946 | 0.997 | 1.049 | MHz |
+| Passband gain | 10 kHz, VIN at VCM | −0.048 | −0.045 | −0.045 | dB |
+| Peaking | above the 10 kHz gain, VIN at VCM | 0.014 | 0.020 | 0.035 | dB |
 | THD | 100 mVpp, 100 kHz | −76.3 | −74.2 | −74.2 | dBc |
 | Output offset | mismatch, mean ± 3σ, 30 samples at tt | −12.9 | | 11.6 | mV |
 | Output noise | 1 kHz to 10 MHz, estimate from .noise | 120 | 143 | 176 | µVrms |
@@ -191,6 +198,11 @@ over sleep for as long as VCCD stays up and RST_N stays high. With AUTO low, or 
 has completed, it runs on the TRIM code. CODE[4:0] shows the internal code in use at every moment,
 the trial code during a search.
 
+The first trial switches the bias from the code in use to internal code 16 in one step. From TRIM 0
+at ss, −40 C and 1.62 V this step pulls BIAS_OK low, so the search stops at its first trial and the
+macro goes on with internal code 2 and READY high. The search figures below start from TRIM pin
+code 4, which a design that uses CAL should hold.
+
 Each step of the successive approximation feeds OTA1's gate a test level from a divider of VDDA in
 place of VIN. The filter settles on V_LOW = VDDA (1/2 − 1/60), the comparator is auto-zeroed on
 the settled output, and the input steps to V_HIGH = VDDA (1/2 + 1/60), 60 mV above at 1.8 V. Three
@@ -227,7 +239,7 @@ while a search runs, which keeps its share of the search's error within that of 
 | EN falls during a search | the search stops, the old code and valid bit stay, the macro sleeps |
 | BIAS_OK falls during a search | the search stops with the old code, and the macro wakes again as after EN |
 | RST_N during a search | code and valid bit cleared, TRIM code in use |
-| AUTO changes while awake | CODE follows at once and READY stays high, as for TRIM |
+| AUTO changes while awake | CODE follows at once. A large upward step can pull BIAS_OK low at ss and −40 C, and READY then falls and rises again as after EN. |
 
 The logic bench runs each of these cases on the model with the sequencer's RTL
 (`bash bench/logic/run.sh`). Figures of the nominal die at each corner follow, from the searched,
@@ -312,8 +324,9 @@ on.
 At both ends of the VCM range, with VIN 200 mV above VCM, READY rises after VOUT is within 2 mV,
 and both happen within 5 µs of EN (rows vcm_range_low, vcm_range_high, vcm_ready_low and
 vcm_ready_high). READY rises at 3.03 to 3.13 µs, and VOUT has settled 1.25 to 1.34 µs before it.
-On a supply ramp with EN high, READY rises 0.73 to 1.03 µs after VDDA has reached 98% and the
-bias is good (row ready_after_supply).
+On a 20 µs ramp of VDDA with EN high, READY rises 0.73 to 1.03 µs after VDDA has reached 98% and
+the bias is good (row ready_after_supply). On a slower ramp READY can rise before VDDA reaches 98%,
+once the level trip and the bias are good.
 
 ## Supply current
 
@@ -372,7 +385,9 @@ runs the trim search as the macro does: its select feeds the OTA1 equation V_LOW
 its comparator holds VOUT when the second stage leaves auto-zero and compares the rise with
 THRESHOLD_FRACTION (0.641, the divider's tap) of the step, with an optional COMPARE_DELAY. The
 sequencer's RTL then picks the code from the model's own response, so a chip simulation sees the
-search's time and the code that it keeps. The model does not carry supply ramps, mismatch or noise.
+search's time and the code that it keeps. The model does not carry supply ramps, mismatch, noise
+or the bias's dip on a large upward code step, so it does not show a search that stops on that
+step.
 
 The parameters of each corner come from the model bench (bench/model.py), which measures the
 extracted core and bias in place at that corner and trim code, and the ladder's steps from the same
