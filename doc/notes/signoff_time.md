@@ -18,6 +18,12 @@ for each deck that they write. The flow and logic commands run no ngspice and ar
 - Three later clean-clone runs of `.ci/run` ran the same benches: b07454c 6,309 CPU-seconds (spec
   stage 856 s), 32837f1 5,948 (809 s) and 1e0c444 6,877 (953 s). Only the psrr deck's default-zero
   input offset changed among them.
+- A clean-clone `.ci/run` of 4060dd5, which changed documents only, on another 8-core host: rc 0 in
+  37.0 minutes, the spec stage 1,473 s, the faults 541 s, and 10,783 CPU-seconds by the same count,
+  with the same verdicts. That host is slower per deck. The ready_ramp100 deck at tt took 245 s
+  there alone (`signoff sim signoff/gurbq.toml ready_ramp100 --corner tt`, 0.36196 mV as before)
+  and 319 s in the run, against 139 s a corner in the run of db43d17. Sums are therefore compared
+  only between runs on the same host.
 
 The sum moves by up to 8% from run to run with the order in which signoff starts the benches and
 the load that they share, and a single bench by up to half (ready_ramp100 417 to 620 s), so a
