@@ -72,8 +72,8 @@ Over 1.62 to 1.98 V the VCM range is 0.73 to 0.90 V at the low supply and 0.89 t
 high one, so a fixed 0.9 V reference lies inside it at every supply. The OTAs hold VOUT at
 VCM + 200 mV down to VDDA = VCM + 0.57 V at ss and −40 C and VCM + 0.70 V at ff and 125 C, so a
 fixed 0.9 V keeps 130 mV and 21 mV of supply in hand at the two corners for the wake-up
-(doc/notes/vcm_range.md). With VIN 200 mV above a fixed 0.9 V at 125 C and 1.62 V, the cutoff
-falls below 0.92 MHz.
+(doc/notes/vcm_range.md). With VIN 200 mV above a fixed 0.9 V at ss or fs, 125 C and 1.62 V, the
+cutoff falls below 0.92 MHz.
 The supply-good comparator holds BIAS_OK low below VDDA = 1.75 VCM, 1.575 V for a fixed 0.9 V.
 A VCM taken from a divider of VDDA moves with the comparator's tap, so the level trip never fires.
 BIAS_OK then rests on the bias's own detector and on the fall detector, which catches fast dips
